@@ -1,0 +1,57 @@
+# icduo library build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CELLS := $(sort $(notdir $(wildcard cells/*)))
+CELLS := $(filter-out xschemrc,$(CELLS))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all venv netlist cells views check test signoff clean
+
+all: cells
+	@echo "built: $(CELLS)"
+
+# Python environment with the packages that icduo imports
+$(VENV)/stamp: pyproject.toml
+	@test -n "$${PDK_ROOT:-}" || { echo "PDK_ROOT is not set"; exit 1; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check "klayout>=0.30" "pytest>=7"
+	touch $@
+
+venv: $(VENV)/stamp
+
+# Schematic netlists from xschem, which exits 0 even when it writes nothing
+build/netlist/%.spice: cells/%/%.sch cells/xschemrc
+	@mkdir -p build/netlist "$${HOME}/.xschem"
+	rm -f $@
+	xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $< > build/netlist/$*.xschem.txt 2>&1
+	@test -s $@ || { cat build/netlist/$*.xschem.txt; echo "xschem wrote no netlist for $*"; exit 1; }
+
+netlist: $(NETLISTS)
+
+# Layout and LEF of every cell
+cells: venv netlist
+	$(PYTHON) -m icduo.cli build $(CELLS)
+
+# Committed views, refreshed on purpose and never by CI
+views: cells
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: venv netlist
+	$(PYTHON) -m pytest -v
+
+signoff: cells
+	signoff run signoff/icduo.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

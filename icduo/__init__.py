@@ -1,0 +1,1 @@
+"""icduo: dual-rail precharge cells for IHP SG13G2."""

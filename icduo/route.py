@@ -1,0 +1,291 @@
+"""GatPoly and Metal1 maze router"""
+
+import heapq
+import itertools
+
+from .layout import Box, centred
+
+METAL = "Metal1"
+POLY = "GatPoly"
+
+# Relative costs of a grid step on each layer and of a contact between them
+STEP_COST = {METAL: 1.0, POLY: 3.0}
+VIA_COST = 12.0
+BEND_COST = 2.0
+
+
+class RouteError(Exception):
+    pass
+
+
+class Router:
+    """Routes each net over a fine grid, checking spacing against every drawn shape"""
+
+    def __init__(self, cell, row, terminals, gates, pins):
+        self.cell = cell
+        self.row = row
+        self.terminals = terminals
+        self.gates = gates
+        self.pins = pins
+        self.step_x = row.step_x
+        self.step_y = row.step_y
+        self.xs = list(range(0, cell.width + 1, self.step_x))
+        self.ys = list(range(0, cell.height + 1, self.step_y))
+        self.half = {METAL: row.metal_width // 2, POLY: row.gate_length // 2}
+        self.space = {METAL: row.metal_space, POLY: row.poly_space}
+        self.edge = row.metal_space // 2
+        self.cache = {}
+
+    # Shapes
+
+    def others(self, layer, net):
+        return [s.box for s in self.cell.shapes if s.layer == layer and s.net != net]
+
+    def actives(self):
+        return [s.box for s in self.cell.shapes if s.layer == "Activ"]
+
+    def contacts(self):
+        return [s.box for s in self.cell.shapes if s.layer == "Cont"]
+
+    def inside_cell(self, box):
+        return box.x0 >= self.edge and box.x1 <= self.cell.width - self.edge
+
+    def spacing(self, layer, other):
+        if layer == METAL and min(other.width, other.height) > self.row.wide_width:
+            return self.row.wide_space
+        return self.space[layer]
+
+    def clear(self, layer, box, net):
+        return all(box.distance(other) >= self.spacing(layer, other) for other in self.others(layer, net))
+
+    def joins(self, layer, box, net):
+        """A new square that touches its own net's shapes must lie within their width or height
+
+        An offset overlap leaves a neck narrower than the width rule at the inner corners.
+        """
+        for shape in self.cell.shapes:
+            if shape.layer != layer or shape.net != net:
+                continue
+            other = shape.box
+            if box.overlaps(other) or box.distance(other) == 0:
+                if not ((other.x0 <= box.x0 and box.x1 <= other.x1) or (other.y0 <= box.y0 and box.y1 <= other.y1)):
+                    return False
+        return True
+
+    def square(self, layer, x, y):
+        size = 2 * self.half[layer]
+        return centred(x, y, size, size)
+
+    def own_gate(self, box, net):
+        return any(g.x0 <= box.x0 and box.x1 <= g.x1 and g.y0 <= box.y0 and box.y1 <= g.y1
+                   for g in self.gates.get(net, []))
+
+    def usable(self, layer, ix, iy, net):
+        key = (layer, ix, iy, net)
+        if key not in self.cache:
+            box = self.square(layer, self.xs[ix], self.ys[iy])
+            ok = self.inside_cell(box) and self.clear(layer, box, net) and self.joins(layer, box, net)
+            if ok and layer == POLY and not self.own_gate(box, net):
+                ok = all(box.distance(a) >= self.row.poly_active for a in self.actives())
+            self.cache[key] = ok
+        return self.cache[key]
+
+    def via_shapes(self, x, y, pin):
+        row = self.row
+        pad = row.cont + 2 * row.poly_cont
+        cont = centred(x, y, row.cont, row.cont)
+        poly = centred(x, y, pad, pad)
+        if pin:
+            metal = centred(x, y, row.cont + 2 * row.metal_endcap, pin_height(row))
+        else:
+            metal = centred(x, y, row.cont, row.cont + 2 * row.metal_endcap)
+        return cont, poly, metal
+
+    def via_ok(self, ix, iy, net, pin=False):
+        key = ("via", ix, iy, net, pin)
+        if key not in self.cache:
+            cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy], pin)
+            row = self.row
+            ok = (self.inside_cell(poly) and self.inside_cell(metal)
+                  and all(cont.distance(a) >= row.cont_poly_active for a in self.actives())
+                  and all(poly.distance(a) >= row.poly_active for a in self.actives())
+                  and all(cont.distance(c) >= row.cont_space for c in self.contacts())
+                  and self.clear(POLY, poly, net) and self.clear(METAL, metal, net)
+                  and self.joins(POLY, poly, net) and self.joins(METAL, metal, net))
+            self.cache[key] = ok
+        return self.cache[key]
+
+    # Search
+
+    def nodes_on(self, layer, boxes, net):
+        found = set()
+        for ix, x in enumerate(self.xs):
+            for iy, y in enumerate(self.ys):
+                square = self.square(layer, x, y)
+                if any(square.overlaps(b) for b in boxes) and self.usable(layer, ix, iy, net):
+                    found.add((layer, ix, iy))
+        return found
+
+    def search(self, net, sources, goal):
+        """Cheapest path from any source node to a node for which goal holds"""
+        counter = itertools.count()
+        start = [(node, None, 0) for node in sources]
+        best = {state: 0.0 for state in start}
+        parent = {state: None for state in start}
+        heap = [(0.0, next(counter), state) for state in start]
+        heapq.heapify(heap)
+        while heap:
+            cost, _, state = heapq.heappop(heap)
+            if cost > best.get(state, float("inf")):
+                continue
+            node, heading, run = state
+            if goal(node):
+                path = []
+                while state is not None:
+                    path.append(state[0])
+                    state = parent[state]
+                return path[::-1]
+            layer, ix, iy = node
+            moves = []
+            for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                jx, jy = ix + dx, iy + dy
+                if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys) and self.usable(layer, jx, jy, net):
+                    step = STEP_COST[layer] * (self.step_x if dx else self.step_y)
+                    if heading is None or heading == (dx, dy):
+                        length = min(run + 1, 4)
+                    elif run >= self.least_run(layer, heading) and heading != (-dx, -dy):
+                        step += BEND_COST * self.step_x
+                        length = 1
+                    else:
+                        continue
+                    moves.append((((layer, jx, jy), (dx, dy), length), step))
+            other = POLY if layer == METAL else METAL
+            if self.usable(other, ix, iy, net) and self.via_ok(ix, iy, net):
+                moves.append((((other, ix, iy), None, 0), VIA_COST * self.step_x))
+            for target, step in moves:
+                total = cost + step
+                if total < best.get(target, float("inf")):
+                    best[target] = total
+                    parent[target] = state
+                    heapq.heappush(heap, (total, next(counter), target))
+        return None
+
+    def least_run(self, layer, heading):
+        """Grid steps a wire runs before it may turn, so that jogs keep the width rule"""
+        step = self.step_x if heading[0] else self.step_y
+        return -(-2 * self.half[layer] // step)
+
+    # Drawing
+
+    def runs(self, path):
+        """Straight runs of a path on one layer, each as one rectangle"""
+        boxes = []
+        start = 0
+        for index in range(1, len(path) + 1):
+            ends = index == len(path)
+            if not ends:
+                a, b = path[index - 1], path[index]
+                if a[0] == b[0]:
+                    first = path[start]
+                    if (first[1] == b[1]) or (first[2] == b[2]):
+                        continue
+            layer = path[start][0]
+            squares = [self.square(layer, self.xs[ix], self.ys[iy]) for _, ix, iy in path[start:index]]
+            boxes.append((layer, Box(min(q.x0 for q in squares), min(q.y0 for q in squares),
+                                     max(q.x1 for q in squares), max(q.y1 for q in squares))))
+            start = index if ends or path[index][0] != path[index - 1][0] else index - 1
+        return boxes
+
+    def commit(self, net, path):
+        for layer, box in self.runs(path):
+            self.cell.add(layer, box, net)
+        for index in range(1, len(path)):
+            if path[index - 1][0] != path[index][0]:
+                _, ix, iy = path[index]
+                self.add_via(net, self.xs[ix], self.ys[iy], pin=False)
+        self.cache.clear()
+
+    def add_via(self, net, x, y, pin):
+        cont, poly, metal = self.via_shapes(x, y, pin)
+        self.cell.add("Cont", cont, net)
+        self.cell.add(POLY, poly, net)
+        self.cell.add(METAL, metal, net)
+
+    def nodes_of(self, boxes, net):
+        nodes = set()
+        for layer in (METAL, POLY):
+            mine = [box for lay, box in boxes if lay == layer]
+            if mine:
+                nodes |= self.nodes_on(layer, mine, net)
+        return nodes
+
+    def path_boxes(self, path):
+        boxes = self.runs(path)
+        for index in range(1, len(path)):
+            if path[index - 1][0] != path[index][0]:
+                _, ix, iy = path[index]
+                cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy], pin=False)
+                boxes += [(POLY, poly), (METAL, metal)]
+        return boxes
+
+    def route_net(self, net):
+        groups = merge_touching([[(layer, box)] for layer, box in self.terminals.get(net, [])])
+        tree = list(groups[0]) if groups else []
+        pending = groups[1:]
+
+        # Grow a tree from the first terminal to the nearest pending one
+        while pending:
+            sources = self.nodes_of(tree, net)
+            if not sources:
+                raise RouteError(f"net {net}: no free grid node on its terminals")
+            owner = {}
+            for index, group in enumerate(pending):
+                for node in self.nodes_of(group, net):
+                    owner.setdefault(node, index)
+            path = self.search(net, sources, lambda node: node in owner)
+            if path is None:
+                raise RouteError(f"net {net} cannot be routed in GatPoly and Metal1")
+            self.commit(net, path)
+            tree += self.path_boxes(path) + pending.pop(owner[path[-1]])
+
+        # A port that ends only in poly gets a Metal1 pin on a contact
+        if net in self.pins and not any(layer == METAL for layer, _ in tree):
+            sources = {n for n in self.nodes_of(tree, net) if n[0] == POLY}
+            if not sources:
+                raise RouteError(f"net {net}: nothing to put a pin on")
+
+            def goal(node):
+                return node[0] == POLY and self.via_ok(node[1], node[2], net, pin=True)
+
+            start = sorted(n for n in sources if goal(n))
+            path = start[:1] or self.search(net, sources, goal)
+            if not path:
+                raise RouteError(f"net {net}: no room for a Metal1 pin")
+            self.commit(net, path)
+            layer, ix, iy = path[-1]
+            self.add_via(net, self.xs[ix], self.ys[iy], pin=True)
+            self.cache.clear()
+
+    def route(self, nets):
+        for net in nets:
+            self.route_net(net)
+
+
+def merge_touching(groups):
+    """Join terminal groups whose shapes already touch on one layer"""
+    merged = []
+    for group in groups:
+        joined = [m for m in merged if any(
+            la == lb and (a.overlaps(b) or a.distance(b) == 0) for la, a in group for lb, b in m)]
+        for m in joined:
+            merged.remove(m)
+            group = group + m
+        merged.append(group)
+    return merged
+
+
+def pin_height(row):
+    """Height of a pin pad on a gate contact that meets the Metal1 area rule"""
+    width = row.cont + 2 * row.metal_endcap
+    height = -(-row.metal_area // width)
+    return row.up(max(height, row.cont + 2 * row.metal_endcap))

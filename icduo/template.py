@@ -1,0 +1,126 @@
+"""SG13G2 row template"""
+
+from dataclasses import dataclass
+
+from .layout import Box
+
+# Layout conventions measured on sg13g2_inv_1, in nm
+ROW_HEIGHT = 3780
+SITE_WIDTH = 480
+RAIL_HALF = 220
+TAP_HALF = 150
+TAP_PITCH = 480
+NWELL_BOTTOM = 1750
+NWELL_OVERHANG = 240
+NWELL_TOP = 4170
+PSD_OVERHANG = 70
+PSD_TAP_HALF = 180
+PSD_P_BOTTOM = 1760
+PSD_P_TOP = 3600
+
+# Router grid step across the row; it divides the row height
+ROUTE_STEP_Y = 60
+
+
+@dataclass
+class Row:
+    """Vertical plan of one row, from the rules and the template"""
+
+    rules: object
+
+    def __post_init__(self):
+        r = self.rules
+        self.grid = r.dbu(r["grid"])
+        self.cont = r.dbu(r["Cnt_a"])
+        self.cont_space = r.dbu_up(r["Cnt_b"])
+        self.active_cont = r.dbu_up(r["Cnt_c"])
+        self.poly_cont = r.dbu_up(r["Cnt_d"])
+        self.cont_poly_active = r.dbu_up(r["Cnt_e"])
+        self.cont_gate = r.dbu_up(r["Cnt_f"])
+        self.gate_length = r.dbu_up(r["Gat_a"])
+        self.poly_space = r.dbu_up(r["Gat_b"])
+        self.endcap = r.dbu_up(r["Gat_c"])
+        self.poly_active = r.dbu_up(r["Gat_d"])
+        self.metal_width = r.dbu_up(r["M1_a"])
+        self.metal_space = r.dbu_up(r["M1_b"])
+        self.wide_space = r.dbu_up(r["M1_e"])
+        self.wide_width = r.dbu(r["M1_e_w"])
+        self.metal_endcap = r.dbu_up(r["M1_c1"])
+        self.metal_area = r.dbu_up(r["M1_d"]) * 1000
+        self.poly_area = r.dbu_up(r["Gat_e"]) * 1000
+        self.active_space = r.dbu_up(r["Act_b"])
+
+        # Contacted gate pitch: a gate, a contact and the two gaps between them
+        self.pitch = r.dbu_up(r["Gat_a"] + 2 * r["Cnt_f"] + r["Cnt_a"])
+        self.half_pitch = self.up(self.pitch / 2)
+        self.pitch = 2 * self.half_pitch
+
+        # First contact column far enough in for Act.b across abutted cells
+        self.first_column = self.up(self.active_space / 2 + self.active_cont + self.cont / 2)
+        self.first_column = max(self.first_column, self.half_pitch)
+
+        # Router grid
+        self.step_x = self.half_pitch // 3
+        self.step_y = ROUTE_STEP_Y
+
+        # nmos contacts stay above a Metal1 track on the router grid beside the wide VSS rail
+        track = RAIL_HALF + self.wide_space + self.metal_width // 2
+        track = -(-track // self.step_y) * self.step_y
+        self.n_contact_floor = track + self.metal_width // 2 + self.metal_space
+        self.n_bottom = self.n_contact_floor - self.active_cont
+        self.n_top_limit = NWELL_BOTTOM - r.dbu_up(r["NW_d"])
+        self.n_bottom_limit = TAP_HALF + self.active_space
+
+        # pmos diffusion: hangs from the top of the pSD that encloses its gates
+        self.p_top = PSD_P_TOP - r.dbu_up(r["pSD_i"])
+        self.p_bottom_limit = max(NWELL_BOTTOM + r.dbu_up(r["NW_c"]),
+                                  PSD_P_BOTTOM + r.dbu_up(r["pSD_i"]))
+
+        self.max_width = {"nmos": self.n_top_limit - self.n_bottom_limit,
+                          "pmos": self.p_top - self.p_bottom_limit}
+
+    def up(self, nm):
+        grid = self.grid
+        return int(-(-round(nm) // grid) * grid)
+
+    def active_span(self, kind, width):
+        if kind == "nmos":
+            bottom = min(self.n_bottom, self.n_top_limit - width)
+            return bottom, bottom + width
+        return self.p_top - width, self.p_top
+
+    def column_x(self, index):
+        """x of grid column index; even columns hold contacts, odd ones gates"""
+        return self.first_column + index * self.half_pitch
+
+    def cell_width(self, last_column):
+        right = self.column_x(last_column) + self.first_column
+        return -(-right // SITE_WIDTH) * SITE_WIDTH
+
+
+def draw(cell, row):
+    """Rails, taps, wells, implant and boundary of a cell of the row"""
+    width = cell.width
+    height = ROW_HEIGHT
+
+    # Supply rails
+    cell.add("Metal1", Box(0, -RAIL_HALF, width, RAIL_HALF), "VSS")
+    cell.add("Metal1", Box(0, height - RAIL_HALF, width, height + RAIL_HALF), "VDD")
+
+    # Substrate and well taps with contacts on the site pitch
+    cell.add("Activ", Box(0, -TAP_HALF, width, TAP_HALF), "VSS")
+    cell.add("Activ", Box(0, height - TAP_HALF, width, height + TAP_HALF), "VDD")
+    half = row.cont // 2
+    x = TAP_PITCH // 2
+    while x + half <= width:
+        cell.add("Cont", Box(x - half, -half, x + half, half), "VSS")
+        cell.add("Cont", Box(x - half, height - half, x + half, height + half), "VDD")
+        x += TAP_PITCH
+
+    # Implant over the substrate tap and the pmos region
+    cell.add("pSD", Box(-PSD_OVERHANG, -PSD_TAP_HALF, width + PSD_OVERHANG, PSD_TAP_HALF))
+    cell.add("pSD", Box(-PSD_OVERHANG, PSD_P_BOTTOM, width + PSD_OVERHANG, PSD_P_TOP))
+
+    # NWell and boundary
+    cell.add("NWell", Box(-NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP), "VDD")
+    cell.add("prBoundary", Box(0, 0, width, height))

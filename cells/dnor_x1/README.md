@@ -1,0 +1,81 @@
+# dnor_x1
+
+dnor_x1 is a precharged NOR gate with a discharge input, for the IHP SG13G2 PDK. While PRE is low, OUT is precharged high. While PRE is high, OUT is pulled low if IN or DIS is high. Otherwise OUT keeps its precharged 1 as charge, because the cell has no keeper.
+
+OUT = !(PRE & (IN | DIS))
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | input | data input |
+| PRE | input | precharge phase, OUT is precharged while PRE is low |
+| DIS | input | discharge phase, pulls OUT low while PRE is high |
+| OUT | output | precharged output |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground |
+
+The ports are listed in the order of the subcircuit and of the schematic.
+
+## Phases
+
+| Phase | PRE | DIS | OUT |
+|---|---|---|---|
+| Precharge | 0 | 0 | 1 |
+| Evaluation | 1 | 0 | !IN |
+| Discharge | 1 | 1 | 0 |
+
+In evaluation with IN low, OUT is a held 1 with nothing driving it. You must not leave the cell in evaluation for longer than the 20 ns used in the sizing run without checking the held level again (see below). PRE low with DIS high is not a phase of the library. The cell and its Verilog model then give OUT = 1.
+
+## Devices
+
+| Instance | Type | Gate | Drain and source | W (um) | L (um) | Fingers |
+|---|---|---|---|---|---|---|
+| M1 | sg13_lv_pmos | PRE | VDD to OUT | 0.60 | 0.13 | 1 |
+| M3 | sg13_lv_nmos | IN | OUT to n1 | 0.74 | 0.13 | 1 |
+| M4 | sg13_lv_nmos | DIS | OUT to n1 | 0.74 | 0.13 | 1 |
+| M2 | sg13_lv_nmos | PRE | n1 to VSS | 0.74 | 0.13 | 1 |
+
+The nmos bulks are on VSS and the pmos bulk is on VDD. The pull-down is in foot order, with the PRE device M2 at the foot and IN and DIS in parallel above it. When IN and DIS are both low, M3 and M4 cut n1 off from OUT, so the held 1 does not share its charge with n1.
+
+## Sizing
+
+The widths were chosen by comparing the fall of OUT with the fall of Y of the kit cell `sg13g2_nand2_1`, which has the same two nmos in series (0.74 um each) and 1.12 um pmos. The comparison is made at schematic level by `python3 -m icduo.sizing`, which netlists `dnor_x1.sch`, runs `benches/dnor_sizing.sp` with ngspice at tt and ss, and writes `doc/dnor_x1_sizing.md`. Both outputs drive 10 fF and both inputs have 50 ps edges. IN rises with PRE high and DIS low from a precharged OUT, and A of `sg13g2_nand2_1` takes the same edge with B high. Delays run from 50% of the input to 50% of the output. The figures below are copied from that report, for the widths in the table above.
+
+| Figure | tt (1.20 V, 27 C) | ss (1.08 V, 125 C) |
+|---|---|---|
+| dnor_x1 OUT fall delay (ps) | 66.8 | 103.1 |
+| sg13g2_nand2_1 Y fall delay (ps) | 71.5 | 111.5 |
+| Fall delay ratio, dnor_x1 over sg13g2_nand2_1 | 0.934 | 0.925 |
+| dnor_x1 OUT precharge rise delay (ps) | 92.9 | 139.0 |
+| sg13g2_nand2_1 Y rise delay (ps) | 52.9 | 76.4 |
+| Lowest held 1 of OUT in evaluation (% of VDD) | 107.9 | 107.7 |
+
+The nmos stay at the 0.74 um of `sg13g2_nand2_1`. M1 was first run at 1.12 um with the same bench, which gave a fall ratio of 0.987 at tt and 0.983 at ss, a precharge rise of 58.1 ps and 84.3 ps, and a held 1 of 111.3% and 110.6%. M1 was then reduced to 0.60 um. The precharge rise of 139 ps at ss is short against the 20 ns precharge phase of the library's testbenches, and the narrower M1 lowers the load on PRE and the coupling of PRE into OUT. The 1.12 um figures come from that earlier run and are not kept in `doc/dnor_x1_sizing.md`. You can repeat it by setting `w=1.12u` on M1 in the schematic and running the command below.
+
+To run the comparison again, you need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with ngspice and xschem on the path. From the repository root, run:
+
+```
+python3 -m icduo.sizing
+```
+
+## Held 1
+
+The held 1 is measured with 2 fF on OUT and IN low, after 20 ns each of precharge, discharge and precharge, and it is the lowest level during the following 20 ns of evaluation. It sits above VDD because the rising edge of PRE couples into OUT through the gate-drain capacitance of M1 once M1 has turned off. The level is 107.9% of VDD at tt and 107.7% at ss. Leakage lowers it by a few millivolts over the 20 ns.
+
+## Views
+
+| File | Contents |
+|---|---|
+| `dnor_x1.sch` | xschem schematic |
+| `dnor_x1.v` | Verilog model of the three phases, without delays |
+
+To netlist the schematic into `build/netlist/dnor_x1.spice`, run from the repository root:
+
+```
+mkdir -p build/netlist && HOME=$(mktemp -d) xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' -o $PWD/build/netlist cells/dnor_x1/dnor_x1.sch
+```
+
+## Limits
+
+The sizing figures are from the schematic without layout parasitics, at tt and ss only. The ff corner, other temperatures and supplies, evaluation phases longer than 20 ns, and loads other than 10 fF and 2 fF were not run. No layout, extraction, LVS or Liberty view of dnor_x1 exists yet.
