@@ -28,10 +28,11 @@ $(VENV)/stamp: pyproject.toml
 venv: $(VENV)/stamp
 
 # Schematic netlists from xschem, which exits 0 even when it writes nothing
-build/netlist/%.spice: cells/%/%.sch cells/xschemrc
+$(foreach cell,$(CELLS),$(eval build/netlist/$(cell).spice: cells/$(cell)/$(cell).sch cells/xschemrc))
+$(NETLISTS): build/netlist/%.spice:
 	@mkdir -p build/netlist "$${HOME}/.xschem"
 	rm -f $@
-	xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $< > build/netlist/$*.xschem.txt 2>&1
+	xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist cells/$*/$*.sch > build/netlist/$*.xschem.txt 2>&1
 	@test -s $@ || { cat build/netlist/$*.xschem.txt; echo "xschem wrote no netlist for $*"; exit 1; }
 
 netlist: $(NETLISTS)

@@ -129,7 +129,7 @@ class Router:
     def search(self, net, sources, goal):
         """Cheapest path from any source node to a node for which goal holds"""
         counter = itertools.count()
-        start = [(node, None, 0) for node in sources]
+        start = [(node, None, 0) for node in sorted(sources)]
         best = {state: 0.0 for state in start}
         parent = {state: None for state in start}
         heap = [(0.0, next(counter), state) for state in start]

@@ -14,7 +14,7 @@ MACRO dnor_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.21 1.685 0.47 2.035 ;
+        RECT 0.21 1.625 0.47 1.975 ;
     END
   END IN
   PIN PRE
