@@ -13,7 +13,7 @@ CELLS := $(sort $(notdir $(wildcard cells/*)))
 CELLS := $(filter-out xschemrc,$(CELLS))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells views check test signoff clean
+.PHONY: all venv netlist cells views check test signoff benchmark clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -53,6 +53,10 @@ signoff: cells
 	signoff run signoff/icduo.toml
 
 check: test signoff
+
+# Synthesiser run time, median of several builds
+benchmark: venv netlist
+	$(PYTHON) -m icduo.benchmark --runs 7 $(CELLS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+This is the project's record of the 13 findings of the design review of the icduo plan, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 30 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 1
+     - DNOR with the PRE foot device M2 next to OUT. Discharge leaves node n1 at 0 V, and when PRE rises with IN = 0 the held OUT shares its charge with n1. The held 1 drops below the 90% of VDD that the logic check of signoff requires.
+     - high
+     - M2 is placed at the foot, below M3 and M4 in parallel, so n1 is cut off from OUT while IN and DIS are low. The dnor_x1 schematic is drawn in this order.
+     - signoff logic on dnor_x1 at tt and ss, in the CI sign-off run. The sizing bench (``python3 -m icduo.sizing``, doc/dnor_x1_sizing.md) also measures the held 1 at 2 fF at schematic level, and reports 107.9% of VDD at tt and 107.7% at ss.
+     - covered
+   * - 2
+     - Gate columns on the 0.48 um site. The contacted gate pitch is 0.51 um, so on the site grid every contact lands closer to its gate than Cnt.f allows.
+     - high
+     - icduo.template and icduo.place derive the gate pitch from Gat.a + 2 Cnt.f + Cnt.a, read from the PDK's rule tables. Only the cell width is rounded up to whole sites.
+     - signoff drc and abutment on dnor_x1. tests/test_synth.py also checks the 510 nm pitch and a cell width of whole sites.
+     - covered
+   * - 3
+     - The poly spacing fault changes no shape. Every gate gap of the release 1 cells holds a contact, so no GatPoly space is as small as Gat.b and lowering the rule moves nothing.
+     - high
+     - The patch is to lower the parsed Gat_b in every use, and the fault enters with the first cell that has a gate gap without a contact in either row (expected to be nsddl_ph). dnor_x1 has a contact in every gate gap.
+     - The fault stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``. A pytest that measures the smallest GatPoly space of every built cell is planned with the next cells. tests/test_faults.py already requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, and will take this patch when it exists.
+     - not built yet
+   * - 4
+     - Open items that signoff cannot judge have no place in the pending list. A row under a signoff key with nothing failing under it fails the run, and the locked list accepts new rows only with a ``tool:`` reason.
+     - medium
+     - The locked list holds icduo:liberty, icduo:arcs, icduo:routed and one row per spec row. The project's own rows use the keys ``brief:`` (unbuilt cells, faults and views), ``tests:`` (failing test cases) and ``sweep:`` (sweep points that miss a target).
+     - signoff lock and the OPEN verdict in CI
+     - covered
+   * - 5
+     - A build that writes LEF or Liberty straight into the committed lef/ or lib/ overwrites the view before the rebuilt check reads it. The check then compares a file with itself and a stale view passes.
+     - medium
+     - Builds write only under build/. ``make views`` copies build/lef/ to lef/, and CI never runs it.
+     - signoff rebuilt compares lef/ with build/lef/ in CI
+     - covered for LEF. Liberty is not built yet.
+   * - 6
+     - Output balance taken from the extracted capacitors alone. Magic reports no diffusion capacitance, so an output device widened by the oWDDL search adds unseen junction capacitance to one rail.
+     - medium
+     - C(net) of each output is measured by an ngspice AC source on the extracted netlist, which counts junction and overlap capacitance. The sum of the extracted capacitors plus the junctions from ad and pd is the second measurement.
+     - balance benches and the owddl_extra_metal1 fault
+     - not built yet (the balance benches come with owddl_and2 and wddl_or2)
+   * - 7
+     - The andor4 flow without a power grid. Flipped rows leave VDD and VSS in several pieces with no block pins, and routed LVS fails.
+     - high
+     - pdngen runs before routing with follow-pins on the Metal1 rails, straps on an upper metal, and VDD and VSS block pins.
+     - signoff routed (block DRC and LVS)
+     - not built yet (``icduo:routed`` is pending)
+   * - 8
+     - Magic's extraction of the block counts the driver's output strap and the receiver's input shapes, which OpenRCX leaves to the cells. On a short hop the two figures can differ by a factor of about two, and the sign of a mismatch between near-equal nets can flip.
+     - medium
+     - The cells' own pin-net capacitance is subtracted from Magic's figure, and Ct and Cf of the longest pair are compared rather than their difference.
+     - pytest of the cross-check in pairs.py
+     - not built yet
+   * - 9
+     - Energy figures depend on the maximum time step of the transient run, and the oWDDL search would partly optimise integration error.
+     - medium
+     - The energy bench and the search use a 10 ps maximum step. A second run at reltol 1e-4 must agree within 0.05 fJ per transition.
+     - the project's own test of the energy bench
+     - not built yet (the energy bench is pending)
+   * - 10
+     - Not every inner node of the NSDDL AND assembled from kit gates moves once per cycle. The nmos stack node of the NAND2 charges only for (A, B) = (1, 0) and the pmos stack node of the NOR2 only for (0, 1), which sets an NSD floor of about 2% in the plan's schematic simulation. The 10x ratio alone is then met by WDDL from kit cells too and does not show the advantage of NSDDL.
+     - low
+     - The floor is stated in the plan. nsddl_and2 balances its stack nodes, and a spec row requires its NSD at u15 to be at most half of that of owddl_and2.
+     - spec rows nsddl_and2_vs_owddl_u15 and the NSDDL ratios of the energy bench
+     - not built yet
+   * - 11
+     - Release 2 CI runs past its 60 minutes. The setup and hold tables of a flip-flop are expensive, and Liberty alone can take most of the budget on 2 cores.
+     - medium
+     - The plan carries a budget table with 4 by 4 delay tables, 3 by 3 constraint tables, bisection to 5 ps and one ngspice process per table with an alter loop. Measured minutes replace the estimates as each part lands.
+     - .ci/run prints the minutes of each step
+     - covered for the steps that exist. Liberty is not built yet.
+   * - 12
+     - A rule deleted from the default table only is filled in from the tech table by the deck's merge, so a missing-rule test that edits one file expects an error that never comes.
+     - medium
+     - icduo.rules merges the two tables in the deck's order and treats a rule as missing only when neither table holds it. Unreadable files, bad JSON and values that are not positive numbers stop the build too.
+     - tests/test_rules.py. A rule deleted from both copies stops the load with an error that names it and both files. A rule deleted from one copy is taken from the other. Bad JSON, a non-numeric, negative or zero value and a missing file each stop it, and so does the made-up kit name nokit.
+     - covered (``make test`` in CI)
+   * - 13
+     - The plan had PRE falling before DIS at the return to precharge. DIS falls first, through !CLK, and leaves PRE = 1 with DIS = 0 for one clock-to-output delay.
+     - low
+     - The text of the plan is corrected. The state is harmless because OUT is already 0.
+     - phase bench (glitch_pct)
+     - not built yet (the phase bench comes with nsddl_ph)
+
+Cases from the second review of the plan
+----------------------------------------
+
+Both cases follow from reading the plan. Nothing was simulated for them, and neither part is built yet. Each row gives the rule that the part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Failing case
+     - Rule for the part when it is built
+     - Status
+   * - nsddl_ph has no reset. In a block whose WDDL inputs come from outside (andor4), the divider can start in the opposite phase and never produce a result, and two dividers on one clock can settle in opposite phases. Every bench of the plan hides this because it sets the starting phase. The case holds for the plan, as read from its Phase generator and Block sections.
+     - nsddl_ph gets an asynchronous reset pin that forces Q = 0, and andor4 brings that pin out. One run of the phase bench starts from Q = 1 and must align the phase with the reset pin alone.
+     - not built yet
+   * - The oWDDL size search minimises the NSD of the supply energy of owddl_and2 itself and keeps only the output inverters equal. It can therefore balance the branches by resizing input devices whose gate charge is drawn from the input sources and is not part of E_k. An AF pin 1 fF heavier than AT makes the driving cell draw 1.44 fJ more for A = 0 than for A = 1 at 1.2 V. The case holds for the plan, by reading.
+     - The search keeps the input capacitance of each pair (AT and AF, BT and BF) equal. Both input pairs are measured on the extracted cell with the balance method, to the same 3% limit as the outputs.
+     - not built yet

@@ -69,13 +69,11 @@ The held 1 is measured with 2 fF on OUT and IN low, after 20 ns each of precharg
 |---|---|
 | `dnor_x1.sch` | xschem schematic |
 | `dnor_x1.v` | Verilog model of the three phases, without delays |
+| `build/gds/dnor_x1.gds` | layout drawn by `icduo build dnor_x1` (not committed) |
+| `lef/dnor_x1.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
-To netlist the schematic into `build/netlist/dnor_x1.spice`, run from the repository root:
-
-```
-mkdir -p build/netlist && HOME=$(mktemp -d) xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' -o $PWD/build/netlist cells/dnor_x1/dnor_x1.sch
-```
+`make` netlists the schematic into `build/netlist/dnor_x1.spice` and draws the layout from that netlist. The cell is 2.40 um wide (five sites), so its area is 9.07 um2 against 7.26 um2 for `sg13g2_nand2_1`. The nmos share one diffusion in the order M2, M3, M4 with a contact in every gap, and M1 sits above M2 on the same PRE gate.
 
 ## Limits
 
-The sizing figures are from the schematic without layout parasitics, at tt and ss only. The ff corner, other temperatures and supplies, evaluation phases longer than 20 ns, and loads other than 10 fF and 2 fF were not run. No layout, extraction, LVS or Liberty view of dnor_x1 exists yet.
+The sizing figures are from the schematic without layout parasitics, at tt and ss only. The ff corner, other temperatures and supplies, evaluation phases longer than 20 ns, and loads other than 10 fF and 2 fF were not run. The layout is judged by `signoff run signoff/icduo.toml` (DRC, abutment, LVS, extraction, LEF, and the logic check on the extracted netlist at tt and ss), but the delay comparison has not been repeated on the extracted netlist. There is no Liberty view yet.

@@ -1,0 +1,100 @@
+# icduo
+
+icduo is a library of dual-rail precharge standard cells for the IHP SG13G2 PDK (ihp-sg13g2), together with the Python layout synthesiser that draws them. Each cell is built to charge and discharge the same capacitance in every cycle whatever its data, which hides the data in the supply current. The library follows the NSDDL, WDDL and oWDDL styles of the report "Research of signal emanation from contemporary electronic circuits" (task 2.5) and of the paper "Circuit-level side-channel resistance: SABL, WDDL and differential routing". It is meant for you if you build or characterise countermeasures against power analysis. The cells use 1.2 V sg13_lv devices and are drawn on the PDK's 3.78 um row, so they abut the PDK's own standard cells and can be placed and routed beside them.
+
+A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, draws the layout and writes GDS and LEF. The same netlist is the LVS reference for the sign-off.
+
+## Cells
+
+| Cell | Release | Function | Status |
+|---|---|---|---|
+| dnor_x1 | 1 | precharged NOR with a discharge input, OUT = !(PRE & (IN \| DIS)) | built |
+| nsddl_ph | 1 | phase generator, PRE and DIS from one clock | not built |
+| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | not built |
+| wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | not built |
+| dnor_x2 | 2 | dnor_x1 with twice the drive | not built |
+| wddl_ao22 | 2 | WDDL AND-OR, YT = AT & BT \| CT & DT | not built |
+| domino_and2 | 2 | dual-rail domino AND | not built |
+| domino_or2 | 2 | dual-rail domino OR | not built |
+| nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
+| nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
+
+Only dnor_x1 is built. Every other cell is a row of the pending list (see below). The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+
+## Setting up
+
+The machine must already have the following:
+
+- the IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2, with PDK_ROOT exported
+- xschem
+- ngspice
+- KLayout
+- Magic and Netgen
+- Python 3.11 or later, with the venv module
+- GNU make and patch
+- signoff, the sign-off tool that the project needs (it is not part of this repository, and `signoff help` prints its manual)
+
+From the repository root, run:
+
+```
+make
+make check
+```
+
+`make` creates the Python environment .venv with the PyPI packages klayout and pytest, netlists every cells/CELL/CELL.sch with xschem into build/netlist/, and draws build/gds/CELL.gds and build/lef/CELL.lef. `make check` runs the tests and then the sign-off, which writes its report to build/signoff/icduo/. The first `make` needs access to PyPI.
+
+| Target | Action |
+|---|---|
+| `make` | builds every cell under build/ |
+| `make test` | runs pytest |
+| `make signoff` | runs `signoff run signoff/icduo.toml` |
+| `make check` | runs the tests and the sign-off |
+| `make views` | copies build/lef/*.lef to lef/ |
+| `make benchmark` | times the synthesiser on every cell, seven builds each, and prints the median |
+| `make clean` | removes build/ |
+
+Every build writes only under build/. The committed LEF files in lef/ change only when you run `make views`.
+
+## Sign-off verdict
+
+The last line of the sign-off decides. Only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every item that failed is a row of the pending list. The sign-off then exits with 0, so `make check` succeeds, but the library is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` stop `make check`. While cells of release 1 are missing, the best verdict you can get is OPEN.
+
+The pending list is signoff/pending, one row per open item with its key and reason. It comes from a locked copy. You may delete rows or narrow them, and you may add only rows whose reason starts with `tool:`. A row under a sign-off key under which nothing fails must be deleted. Keys starting with `brief:`, `tests:` and `sweep:` are the project's own. CI runs .ci/run, which installs what it uses, runs `make` and `make check`, and prints the pending list and the minutes of each step at the end.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| icduo/ | the synthesiser (rules, netlist, fold, order, place, route, template, layout, lef, cli) and the sizing run |
+| cells/CELL/ | CELL.sch, the Verilog model CELL.v and the cell's README |
+| cells/xschemrc | xschem set-up that loads the PDK's |
+| lef/ | LEF views, copied from build/lef/ by `make views` and committed |
+| benches/ | ngspice testbenches |
+| signoff/ | icduo.toml (the project's configuration), icduo.limits.toml (the specification's part, locked) and pending |
+| tests/ | the pytest files (test_*.py) |
+| tests/cases/ | the project's own test inputs |
+| tests/fixtures/ | files taken from elsewhere (none yet) |
+| tests/faults/ | the fault patches |
+| doc/ | reports and design_review.rst |
+
+## Adding a cell
+
+1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops.
+2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser records the branch from the name, but the mirrored placement of the false branch comes with the first dual-rail cell.
+3. Write the Verilog model cells/NAME/NAME.v.
+4. Run `make`. Every folder in cells/ is built. A cell that cannot be routed in GatPoly and Metal1 stops the build with an error that names the net.
+5. Add the cell to [library] cells in signoff/icduo.toml with a [[cell]] entry that lists its ports, and delete its `brief:cell:NAME` row from signoff/pending.
+6. Run `make views` and commit lef/NAME.lef with the schematic and the model. CI never runs `make views`, and the sign-off's rebuilt check fails when a committed LEF differs from the one just built.
+
+## Faults
+
+A fault is a deliberate bug that the sign-off must catch. Each one is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The sign-off applies it to a copy of the project, rebuilds with `make cells` and requires the named check to fail. tests/test_faults.py also requires every fault that patches icduo/ to change the GDS of at least one cell. Do not apply a fault patch to your working copy.
+
+| Fault | What the patch plants | Check that must fail |
+|---|---|---|
+| pre_dis_swapped | PRE and DIS exchanged at the gates in the dnor_x1 schematic (M1 and M2 take DIS, M4 takes PRE) | logic |
+| nsddl_dis_gate_cut | icduo.place draws the DIS gate poly of dnor_x1 without a net, so the DIS gate is left unconnected | lvs |
+| poly_spacing_below_rule | the parsed Gat_b lowered by one grid step in every use (not planted yet) | drc |
+| owddl_extra_metal1 | extra Metal1 on the YT branch of owddl_and2 (not planted yet) | spec:owddl_and2_balance |
+
+The two faults that are not planted yet are rows of signoff/pending. poly_spacing_below_rule needs a cell with a gate gap that has no contact in either row, and dnor_x1 has a contact in every gap.
