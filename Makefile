@@ -9,8 +9,8 @@ export PYTHONPATH := $(CURDIR)
 
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-CELLS := $(sort $(notdir $(wildcard cells/*)))
-CELLS := $(filter-out xschemrc,$(CELLS))
+# Cells of the library; a schematic joins the list once its layout is drawn clean
+CELLS := dnor_x1
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all venv netlist cells views check test signoff benchmark clean

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import lef, netlist, rules, template
 from .fold import FoldError, fold
+from .order import OrderError
 from .layout import Cell, Label, finish, net_metal, write_gds
 from .order import orders
 from .place import place
@@ -16,8 +17,8 @@ from .template import ROW_HEIGHT, Row
 SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
 # Placement candidates tried per cell, and net orders tried per placement
-ORDER_LIMIT = 40
-NET_ORDER_LIMIT = 6
+ORDER_LIMIT = 12
+NET_ORDER_LIMIT = 4
 
 
 class BuildError(Exception):
@@ -51,8 +52,14 @@ def directions(subckt):
 
 
 def net_orders(nets, terminals, limit):
-    """Supplies first, then nets with more terminals; later orders move each net to the front"""
-    signals = sorted((n for n in nets if n not in SUPPLIES), key=lambda n: (-len(terminals.get(n, [])), n))
+    """Supplies, then nets on diffusion, then nets on gates alone; later orders move each net to the front
+
+    Gate nets go last because their pins can sit wherever room is left.
+    """
+    def gates_only(net):
+        return all(layer == "GatPoly" for layer, _ in terminals.get(net, []))
+
+    signals = sorted((n for n in nets if n not in SUPPLIES), key=lambda n: (gates_only(n), n))
     first = [n for n in SUPPLIES if n in nets] + signals
     yield first
     for index in range(1, min(limit, len(signals) + 1)):
@@ -68,9 +75,9 @@ def synthesise(subckt, row):
     failure = None
 
     for order in orders(fingers, ORDER_LIMIT):
-        columns = 2 * max(order.nmos.length + order.n_shift, order.pmos.length + order.p_shift)
-        width = row.cell_width(columns)
-        for attempt in net_orders(nets, {}, NET_ORDER_LIMIT):
+        width = row.cell_width(2 * order.length)
+        trial = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
+        for attempt in net_orders(nets, place(trial, order, row, fingers, ports).terminals, NET_ORDER_LIMIT):
             cell = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
             template.draw(cell, row)
             placement = place(cell, order, row, fingers, ports)
@@ -78,7 +85,8 @@ def synthesise(subckt, row):
             for supply in SUPPLIES:
                 terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
             pins = ports - set(SUPPLIES)
-            router = Router(cell, row, terminals, placement.gates, pins)
+            axis = placement.centre if order.mirrored else None
+            router = Router(cell, row, terminals, placement.gates, pins, placement.origin, axis)
             try:
                 router.route(attempt)
                 return cell
@@ -138,7 +146,7 @@ def main(argv=None):
         start = time.perf_counter()
         try:
             cell = build(name, root, out)
-        except (BuildError, FoldError, RouteError, netlist.NetlistError, rules.RuleError) as error:
+        except (BuildError, FoldError, OrderError, RouteError, netlist.NetlistError, rules.RuleError) as error:
             print(f"icduo: {error}", file=sys.stderr)
             failed += 1
             continue

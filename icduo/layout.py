@@ -19,7 +19,7 @@ LAYERS = {
 }
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, order=True)
 class Box:
     x0: int
     y0: int

@@ -1,5 +1,6 @@
 """Diffusion chains of each row"""
 
+import itertools
 from dataclasses import dataclass
 
 
@@ -73,24 +74,48 @@ def chains(fingers, limit):
     return found[:limit] if found else [Chain(())]
 
 
+class OrderError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
-class Order:
+class Side:
+    """Both rows of one branch, each chain shifted by whole gate slots"""
+
     nmos: Chain
     pmos: Chain
     n_shift: int
     p_shift: int
 
+    @property
+    def length(self):
+        return max(self.nmos.length + self.n_shift, self.pmos.length + self.p_shift)
+
+    def slots(self, kind):
+        chain, shift = (self.nmos, self.n_shift) if kind == "nmos" else (self.pmos, self.p_shift)
+        return [(slot + shift, item) for slot, item in zip(chain.gate_slots(), chain.items)]
+
     def score(self):
-        n_slots = {slot + self.n_shift: item for slot, item in zip(self.nmos.gate_slots(), self.nmos.items)}
-        p_slots = {slot + self.p_shift: item for slot, item in zip(self.pmos.gate_slots(), self.pmos.items)}
+        n_slots = dict(self.slots("nmos"))
+        p_slots = dict(self.slots("pmos"))
         aligned = sum(1 for slot, item in n_slots.items()
                       if slot in p_slots and p_slots[slot].finger.gate == item.finger.gate)
-        length = max(self.nmos.length + self.n_shift, self.pmos.length + self.p_shift)
-        return (length - 2 * aligned, self.nmos.breaks + self.pmos.breaks)
+        return (self.length - 2 * aligned, self.nmos.breaks + self.pmos.breaks)
 
 
-def orders(fingers, limit=40):
-    """Candidate orders of both rows, best first"""
+@dataclass(frozen=True)
+class Order:
+    """Gate slot of every finger in both rows; mirrored orders have the false branch reflected"""
+
+    rows: tuple
+    length: int
+    mirrored: bool = False
+
+    def slots(self, kind):
+        return dict(self.rows)[kind]
+
+
+def sides(fingers, limit):
     nmos = chains([f for f in fingers if f.kind == "nmos"], limit)
     pmos = chains([f for f in fingers if f.kind == "pmos"], limit)
     candidates = []
@@ -99,8 +124,78 @@ def orders(fingers, limit=40):
             span = max(n_chain.length, p_chain.length)
             for shift in range(span):
                 if shift <= span - n_chain.length:
-                    candidates.append(Order(n_chain, p_chain, shift, 0))
+                    candidates.append(Side(n_chain, p_chain, shift, 0))
                 if shift and shift <= span - p_chain.length:
-                    candidates.append(Order(n_chain, p_chain, 0, shift))
-    candidates.sort(key=Order.score)
+                    candidates.append(Side(n_chain, p_chain, 0, shift))
+    candidates.sort(key=Side.score)
     return candidates[:limit]
+
+
+def pair_key(finger):
+    stem = finger.device[:-1]
+    index = finger.name[len(finger.device):]
+    return (stem + index, finger.kind)
+
+
+def pairs(true, false):
+    """Map each true finger to its false twin by name, or stop naming the odd ones"""
+    twins = {pair_key(f): f for f in false}
+    mapping = {}
+    for finger in true:
+        twin = twins.pop(pair_key(finger), None)
+        if twin is None:
+            raise OrderError(f"cannot pair devices column for column: {finger.device} has no false twin")
+        mapping[finger] = twin
+    if twins:
+        names = ", ".join(sorted(f.device for f in twins.values()))
+        raise OrderError(f"cannot pair devices column for column: {names} have no true twin")
+    return mapping
+
+
+def mirror_row(items, twins):
+    """The twins of a row's fingers in reverse, oriented to share diffusion where the true row does"""
+    reverse = [twins[item.finger] for item in reversed(items)]
+    shared = [a.right == b.left for a, b in zip(items, items[1:])][::-1]
+    best = None
+    for choice in itertools.product((False, True), repeat=len(reverse)):
+        placed = [Placed(f, f.source, f.drain) if flip else Placed(f, f.drain, f.source)
+                  for f, flip in zip(reverse, choice)]
+        if [a.right == b.left for a, b in zip(placed, placed[1:])] == shared:
+            best = placed
+            break
+    return best
+
+
+def orders(fingers, limit=40):
+    """Candidate orders of both rows, best first"""
+    true = [f for f in fingers if f.branch == "T"]
+    false = [f for f in fingers if f.branch == "F"]
+    shared = [f for f in fingers if f.branch == "S"]
+    if not true and not false:
+        return [Order((("nmos", tuple(side.slots("nmos"))), ("pmos", tuple(side.slots("pmos")))), side.length)
+                for side in sides(shared, limit)]
+
+    # Place the true branch, the shared devices in the middle and the false branch as a mirror image
+    twins = pairs(true, false)
+    middle = sides(shared, limit)[0] if shared else None
+    found = []
+    for side in sides(true, limit):
+        rows = []
+        gap = middle.length + 1 if middle else 0
+        length = 2 * side.length + 1 + gap
+        for kind in ("nmos", "pmos"):
+            slots = side.slots(kind)
+            twin_items = mirror_row([item for _, item in slots], twins)
+            if twin_items is None:
+                break
+            row = list(slots)
+            if middle:
+                row += [(side.length + 1 + slot, item) for slot, item in middle.slots(kind)]
+            row += [(length - 1 - slot, item) for (slot, _), item in zip(reversed(slots), twin_items)]
+            rows.append((kind, tuple(sorted(row, key=lambda pair: pair[0]))))
+        else:
+            found.append(Order(tuple(rows), length, mirrored=True))
+    if not found:
+        names = ", ".join(sorted(f.device for f in true))
+        raise OrderError(f"cannot pair devices column for column: no order of {names} has a mirrored twin")
+    return found[:limit]

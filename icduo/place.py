@@ -9,8 +9,18 @@ from .layout import Box
 @dataclass
 class Placement:
     columns: int
+    origin: int
     terminals: dict = field(default_factory=lambda: defaultdict(list))
     gates: dict = field(default_factory=lambda: defaultdict(list))
+    half_pitch: int = 0
+
+    def column_x(self, index):
+        """x of grid column index; even columns hold contacts, odd ones gates"""
+        return self.origin + index * self.half_pitch
+
+    @property
+    def centre(self):
+        return self.origin + self.columns * self.half_pitch // 2
 
 
 def contacted(net, fingers, ports):
@@ -42,41 +52,68 @@ def contact_stack(row, kind, y0, y1):
 
 
 def place(cell, order, row, fingers, ports):
-    """Draw diffusion, gates and diffusion contacts; return every net's terminals"""
-    placement = Placement(columns=0)
+    """Draw diffusion, gates and diffusion contacts; return every net's terminals
+
+    A mirrored order is centred in the cell so that its false branch reflects its true one
+    about the cell's centre line, to the nearest grid step.
+    """
+    columns = 2 * order.length
+    origin = row.first_column
+    if order.mirrored:
+        spare = cell.width - 2 * row.first_column - columns * row.half_pitch
+        origin += spare // 2 - (spare // 2) % row.grid
+    placement = Placement(columns=columns, origin=origin, half_pitch=row.half_pitch)
     half = row.cont // 2
 
-    for kind, chain, shift in (("nmos", order.nmos, order.n_shift), ("pmos", order.pmos, order.p_shift)):
-        slots = chain.gate_slots()
+    for kind in ("nmos", "pmos"):
         spans = {}
-        for slot, item in zip(slots, chain.items):
-            gate_column = 2 * (slot + shift) + 1
+        items = dict(order.slots(kind))
+        for slot, item in sorted(items.items()):
+            gate_column = 2 * slot + 1
             left, right = gate_column - 1, gate_column + 1
             y0, y1 = row.active_span(kind, item.finger.width)
+            x = placement.column_x(gate_column)
 
             # Diffusion from contact column to contact column
-            x0 = row.column_x(left) - half - row.active_cont
-            x1 = row.column_x(right) + half + row.active_cont
+            x0 = placement.column_x(left) - half - row.active_cont
+            x1 = placement.column_x(right) + half + row.active_cont
+
+            # Where a shared neighbour is narrower, stop the extra height short of its gate
+            before, after = items.get(slot - 1), items.get(slot + 1)
+            extension = row.gate_length // 2 + row.source_extension
+            low, high = y0, y1
+            for neighbour, side in ((before, "left"), (after, "right")):
+                shares = neighbour is not None and (
+                    neighbour.right == item.left if side == "left" else item.right == neighbour.left)
+                if shares and neighbour.finger.width < item.finger.width:
+                    n0, n1 = row.active_span(kind, neighbour.finger.width)
+                    low, high = max(low, n0), min(high, n1)
+                    if side == "left":
+                        x0 = x - extension
+                    else:
+                        x1 = x + extension
             cell.add("Activ", Box(x0, y0, x1, y1), None)
+            cell.add("Activ", Box(placement.column_x(left) - half - row.active_cont, low,
+                                  placement.column_x(right) + half + row.active_cont, high), None)
+
+            # Contacts of a shared column fit the narrower finger
             for column, net in ((left, item.left), (right, item.right)):
                 old = spans.get(column)
-                if old is None or old[1][1] - old[1][0] < y1 - y0:
+                if old is None or old[1][1] - old[1][0] > y1 - y0:
                     spans[column] = (net, (y0, y1))
 
             # Gate poly with its end caps
-            x = row.column_x(gate_column)
             box = Box(x - row.gate_length // 2, y0 - row.endcap, x + row.gate_length - row.gate_length // 2,
                       y1 + row.endcap)
             cell.add("GatPoly", box, item.finger.gate)
             placement.terminals[item.finger.gate].append(("GatPoly", box))
             placement.gates[item.finger.gate].append(box)
-            placement.columns = max(placement.columns, right)
 
         # Contacts and their Metal1 where the diffusion leaves the chain
         for column, (net, (y0, y1)) in sorted(spans.items()):
             if not contacted(net, fingers, ports):
                 continue
-            x = row.column_x(column)
+            x = placement.column_x(column)
             stack = contact_stack(row, kind, y0, y1)
             for bottom in stack:
                 cell.add("Cont", Box(x - half, bottom, x + half, bottom + row.cont), net)

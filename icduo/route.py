@@ -21,7 +21,7 @@ class RouteError(Exception):
 class Router:
     """Routes each net over a fine grid, checking spacing against every drawn shape"""
 
-    def __init__(self, cell, row, terminals, gates, pins):
+    def __init__(self, cell, row, terminals, gates, pins, origin=0, axis=None):
         self.cell = cell
         self.row = row
         self.terminals = terminals
@@ -29,23 +29,44 @@ class Router:
         self.pins = pins
         self.step_x = row.step_x
         self.step_y = row.step_y
-        self.xs = list(range(0, cell.width + 1, self.step_x))
+        self.xs = list(range(origin % self.step_x, cell.width + 1, self.step_x))
         self.ys = list(range(0, cell.height + 1, self.step_y))
         self.half = {METAL: row.metal_width // 2, POLY: row.gate_length // 2}
         self.space = {METAL: row.metal_space, POLY: row.poly_space}
         self.edge = row.metal_space // 2
         self.cache = {}
+        self.index = None
+        self.axis = axis
+        self.twins = []
 
-    # Shapes
+    # Shapes, found through buckets that hold every shape near them
 
-    def others(self, layer, net):
-        return [s.box for s in self.cell.shapes if s.layer == layer and s.net != net]
+    BUCKET = 1000
+    REACH = 600
 
-    def actives(self):
-        return [s.box for s in self.cell.shapes if s.layer == "Activ"]
+    def near(self, layer, box):
+        if self.index is None:
+            self.index = {}
+            for shape in self.cell.shapes:
+                grown = shape.box.grown(self.REACH)
+                for bx in range(grown.x0 // self.BUCKET, grown.x1 // self.BUCKET + 1):
+                    for by in range(grown.y0 // self.BUCKET, grown.y1 // self.BUCKET + 1):
+                        self.index.setdefault((shape.layer, bx, by), []).append(shape)
+        key = (layer, (box.x0 + box.x1) // 2 // self.BUCKET, (box.y0 + box.y1) // 2 // self.BUCKET)
+        return self.index.get(key, [])
 
-    def contacts(self):
-        return [s.box for s in self.cell.shapes if s.layer == "Cont"]
+    def others(self, layer, box, net):
+        return [s.box for s in self.near(layer, box) if s.net != net]
+
+    def actives(self, box):
+        return [s.box for s in self.near("Activ", box)]
+
+    def contacts(self, box):
+        return [s.box for s in self.near("Cont", box)]
+
+    def changed(self):
+        self.cache.clear()
+        self.index = None
 
     def inside_cell(self, box):
         return box.x0 >= self.edge and box.x1 <= self.cell.width - self.edge
@@ -56,15 +77,15 @@ class Router:
         return self.space[layer]
 
     def clear(self, layer, box, net):
-        return all(box.distance(other) >= self.spacing(layer, other) for other in self.others(layer, net))
+        return all(box.distance(other) >= self.spacing(layer, other) for other in self.others(layer, box, net))
 
     def joins(self, layer, box, net):
         """A new square that touches its own net's shapes must lie within their width or height
 
         An offset overlap leaves a neck narrower than the width rule at the inner corners.
         """
-        for shape in self.cell.shapes:
-            if shape.layer != layer or shape.net != net:
+        for shape in self.near(layer, box):
+            if shape.net != net:
                 continue
             other = shape.box
             if box.overlaps(other) or box.distance(other) == 0:
@@ -77,7 +98,8 @@ class Router:
         return centred(x, y, size, size)
 
     def own_gate(self, box, net):
-        return any(g.x0 <= box.x0 and box.x1 <= g.x1 and g.y0 <= box.y0 and box.y1 <= g.y1
+        """A square in line with one of the net's gates, touching it, continues that gate"""
+        return any(g.x0 <= box.x0 and box.x1 <= g.x1 and g.y0 <= box.y1 and box.y0 <= g.y1
                    for g in self.gates.get(net, []))
 
     def usable(self, layer, ix, iy, net):
@@ -86,7 +108,7 @@ class Router:
             box = self.square(layer, self.xs[ix], self.ys[iy])
             ok = self.inside_cell(box) and self.clear(layer, box, net) and self.joins(layer, box, net)
             if ok and layer == POLY and not self.own_gate(box, net):
-                ok = all(box.distance(a) >= self.row.poly_active for a in self.actives())
+                ok = all(box.distance(a) >= self.row.poly_active for a in self.actives(box))
             self.cache[key] = ok
         return self.cache[key]
 
@@ -107,9 +129,9 @@ class Router:
             cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy], pin)
             row = self.row
             ok = (self.inside_cell(poly) and self.inside_cell(metal)
-                  and all(cont.distance(a) >= row.cont_poly_active for a in self.actives())
-                  and all(poly.distance(a) >= row.poly_active for a in self.actives())
-                  and all(cont.distance(c) >= row.cont_space for c in self.contacts())
+                  and all(cont.distance(a) >= row.cont_poly_active for a in self.actives(poly))
+                  and all(poly.distance(a) >= row.poly_active for a in self.actives(poly))
+                  and all(cont.distance(c) >= row.cont_space for c in self.contacts(cont))
                   and self.clear(POLY, poly, net) and self.clear(METAL, metal, net)
                   and self.joins(POLY, poly, net) and self.joins(METAL, metal, net))
             self.cache[key] = ok
@@ -203,7 +225,7 @@ class Router:
             if path[index - 1][0] != path[index][0]:
                 _, ix, iy = path[index]
                 self.add_via(net, self.xs[ix], self.ys[iy], pin=False)
-        self.cache.clear()
+        self.changed()
 
     def add_via(self, net, x, y, pin):
         cont, poly, metal = self.via_shapes(x, y, pin)
@@ -264,11 +286,50 @@ class Router:
             self.commit(net, path)
             layer, ix, iy = path[-1]
             self.add_via(net, self.xs[ix], self.ys[iy], pin=True)
-            self.cache.clear()
+            self.changed()
+
+    def mirrored(self, box):
+        axis = 2 * self.axis
+        return Box(axis - box.x1, box.y0, axis - box.x0, box.y1)
+
+    def mirror_net(self, net, twin, drawn):
+        """Draw twin as the mirror image of net's routing, where the terminals allow it"""
+        if self.axis is None:
+            return False
+        mine = sorted((layer, self.mirrored(box)) for layer, box in self.terminals.get(net, []))
+        theirs = sorted(self.terminals.get(twin, []))
+        if mine != theirs:
+            return False
+        row = self.row
+        images = [(shape.layer, self.mirrored(shape.box)) for shape in drawn]
+        for layer, box in images:
+            if layer == "Cont":
+                ok = (all(box.distance(c) >= row.cont_space for c in self.contacts(box))
+                      and all(box.distance(a) >= row.cont_poly_active for a in self.actives(box)))
+            elif layer == POLY and not self.own_gate(box, twin):
+                ok = self.clear(layer, box, twin) and all(
+                    box.distance(a) >= row.poly_active for a in self.actives(box))
+            else:
+                ok = self.clear(layer, box, twin)
+            if not (ok and self.inside_cell(box)):
+                return False
+        for layer, box in images:
+            self.cell.add(layer, box, twin)
+        self.changed()
+        return True
 
     def route(self, nets):
-        for net in nets:
+        pending = list(nets)
+        while pending:
+            net = pending.pop(0)
+            start = len(self.cell.shapes)
             self.route_net(net)
+
+            # Give the false twin of a true net the same wires, mirrored
+            twin = net[:-1] + "F" if net.endswith("T") else None
+            if twin in pending and self.mirror_net(net, twin, self.cell.shapes[start:]):
+                pending.remove(twin)
+                self.twins.append((net, twin))
 
 
 def merge_touching(groups):

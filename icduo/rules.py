@@ -13,7 +13,7 @@ class RuleError(Exception):
 
 NEEDED = (
     "grid",
-    "Act_a", "Act_b",
+    "Act_a", "Act_b", "Act_c",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "Act_d", "Gat_e",

@@ -49,6 +49,7 @@ class Row:
         self.metal_area = r.dbu_up(r["M1_d"]) * 1000
         self.poly_area = r.dbu_up(r["Gat_e"]) * 1000
         self.active_space = r.dbu_up(r["Act_b"])
+        self.source_extension = r.dbu_up(r["Act_c"])
 
         # Contacted gate pitch: a gate, a contact and the two gaps between them
         self.pitch = r.dbu_up(r["Gat_a"] + 2 * r["Cnt_f"] + r["Cnt_a"])

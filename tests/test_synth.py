@@ -9,7 +9,7 @@ import pytest
 from icduo import cli, netlist, rules
 from icduo.fold import FoldError, fold
 from icduo.layout import LAYERS, Box, Cell
-from icduo.order import orders
+from icduo.order import OrderError, orders
 from icduo.route import RouteError, Router
 from icduo.template import ROW_HEIGHT, SITE_WIDTH, Row
 
@@ -116,9 +116,11 @@ def test_fold_rejects_narrow_finger(row):
 def test_order_shares_diffusion(row):
     fingers = fold(netlist.read(CASES / "dnor_x1.spice").devices, row)
     best = orders(fingers)[0]
-    print(f"best nmos chain has {best.nmos.breaks} breaks and aligns PRE over PRE")
-    assert best.nmos.breaks == 0
-    assert best.score()[0] == best.nmos.length - 2
+    nmos = dict((item.finger.device, slot) for slot, item in best.slots("nmos"))
+    pmos = dict((item.finger.device, slot) for slot, item in best.slots("pmos"))
+    print(f"best order puts the nmos in slots {sorted(nmos.values())} and M1 over M2 on PRE")
+    assert sorted(nmos.values()) == list(range(3))
+    assert pmos["M1"] == nmos["M2"]
 
 
 def test_unroutable_net_named(row):
@@ -134,3 +136,31 @@ def test_unroutable_net_named(row):
     print("a net walled off in Metal1 and GatPoly stops with its name")
     with pytest.raises(RouteError, match="net A"):
         router.route(["A"])
+
+
+def test_false_branch_mirrors_true(row):
+    fingers = fold(netlist.read(CASES / "owddl_and2.spice").devices, row)
+    order = orders(fingers)[0]
+    print(f"owddl_and2: {order.length} gate slots, false branch reflected about the centre")
+    assert order.mirrored
+    for kind in ("nmos", "pmos"):
+        slots = {item.finger.device: slot for slot, item in order.slots(kind)}
+        for device, slot in slots.items():
+            if device.endswith("T"):
+                assert slots[device[:-1] + "F"] == order.length - 1 - slot
+
+
+def test_unpaired_branch_named(row):
+    fingers = fold(netlist.read(CASES / "owddl_and2_unpaired.spice", "owddl_and2").devices, row)
+    print("a true device without a false twin stops the build with its name")
+    with pytest.raises(OrderError, match="MNBT"):
+        orders(fingers)
+
+
+@pytest.mark.xfail(strict=True, raises=cli.BuildError,
+                   reason="listed miss: the router finds no room for the Metal1 pin of BF in every order it tries")
+@pytest.mark.parametrize("name", ["owddl_and2", "wddl_or2"])
+def test_dual_rail_cell_routes(row, name):
+    subckt = netlist.read(CASES / f"{name}.spice")
+    print(f"{name} is drawn with every net routed")
+    cli.synthesise(subckt, row)

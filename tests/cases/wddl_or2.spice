@@ -1,0 +1,16 @@
+** wddl_or2 as xschem writes it, with the schematic path left out
+.subckt wddl_or2 AT AF BT BF YT YF VDD VSS
+*.PININFO AT:I AF:I BT:I BF:I YT:O YF:O VDD:B VSS:B
+XMPAT NT AT ST VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XMPBT ST BT VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XMNAT NT AT VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+XMNBT NT BT VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+XMPIT YT NT VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMNIT YT NT VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMPAF NF AF VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XMPBF NF BF VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XMNAF NF AF SF VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+XMNBF SF BF VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+XMPIF YF NF VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMNIF YF NF VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
