@@ -48,7 +48,7 @@ This is the project's record of the 13 findings of the design review of the icdu
      - medium
      - C(net) of each output is measured by an ngspice AC source on the extracted netlist, which counts junction and overlap capacitance. The sum of the extracted capacitors plus the junctions from ad and pd is the second measurement.
      - balance benches and the owddl_extra_metal1 fault
-     - not built yet (the balance benches come with owddl_and2 and wddl_or2)
+     - the bench (python3 -m icduo.balance, AC current on each held output) and its second measurement (extracted capacitors plus junctions from ad and pd) are written and tested on hand-made netlists in tests/test_balance.py; not yet run on a cell, because owddl_and2 and wddl_or2 have no layout
    * - 7
      - The andor4 flow without a power grid. Flipped rows leave VDD and VSS in several pieces with no block pins, and routed LVS fails.
      - high

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -18,12 +19,16 @@ def layout_faults():
     return [p for p in FAULTS if "+++ b/icduo/" in p.read_text()]
 
 
+def library():
+    with open(ROOT / "signoff" / "icduo.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
 def copy_project(target):
     shutil.copytree(ROOT / "icduo", target / "icduo")
     (target / "build" / "netlist").mkdir(parents=True)
-    for netlist in CASES.glob("*.spice"):
-        if (ROOT / "cells" / netlist.stem).is_dir():
-            shutil.copyfile(netlist, target / "build" / "netlist" / netlist.name)
+    for cell in library():
+        shutil.copyfile(CASES / f"{cell}.spice", target / "build" / "netlist" / f"{cell}.spice")
 
 
 def build_all(project):

@@ -10,8 +10,8 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 |---|---|---|---|
 | dnor_x1 | 1 | precharged NOR with a discharge input, OUT = !(PRE & (IN \| DIS)) | built |
 | nsddl_ph | 1 | phase generator, PRE and DIS from one clock | not built |
-| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | not built |
-| wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | not built |
+| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | schematic and model only, layout not drawn |
+| wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | schematic and model only, layout not drawn |
 | dnor_x2 | 2 | dnor_x1 with twice the drive | not built |
 | wddl_ao22 | 2 | WDDL AND-OR, YT = AT & BT \| CT & DT | not built |
 | domino_and2 | 2 | dual-rail domino AND | not built |
@@ -19,7 +19,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
 | nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
 
-Only dnor_x1 is built. Every other cell is a row of the pending list (see below). The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+Only dnor_x1 is built and in the library. owddl_and2 and wddl_or2 have their schematics and Verilog models, but the synthesiser cannot yet route them: it finds no room for the Metal1 pin of BF, which tests/test_synth.py records as a listed miss. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
 
 ## Setting up
 
