@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .ngspice import read_values
+
 KIT = "ihp-sg13g2"
 FREQUENCY = 1e6
 AMPLITUDE = 1e-3
@@ -167,26 +169,12 @@ def log_errors(log):
 
 def parse_currents(log):
     """Return the imaginary part of each output source's current, in A."""
-    found = {}
+    pairs = []
     for line in log.splitlines():
         match = CURRENT_LINE.fullmatch(line)
-        if not match:
-            continue
-        output, text = match.group(1)[3:].upper(), match.group(2).strip()
-        if output in found:
-            raise BalanceError(f"the current of {output} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise BalanceError(f"the current of {output} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise BalanceError(f"the current of {output} is not finite: {text!r}")
-        found[output] = value
-
-    missing = [output for output in OUTPUTS if output not in found]
-    if missing:
-        raise BalanceError(f"the log holds no current for {' '.join(missing)}")
-    return found
+        if match:
+            pairs.append((match.group(1)[3:].upper(), match.group(2)))
+    return read_values(pairs, OUTPUTS, BalanceError, "current for")
 
 
 def capacitance(imaginary, frequency=FREQUENCY, amplitude=AMPLITUDE):

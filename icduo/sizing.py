@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from icduo import netlist
+from icduo.ngspice import read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "dnor_x1" / "dnor_x1.sch"
@@ -55,26 +56,12 @@ FIGURE_LINE = re.compile(r"\s*(\w+)\s*=(.*)")
 
 def parse_figures(log, names=tuple(FIGURES)):
     """Return the figures printed as "name = value" lines in an ngspice log."""
-    found = {}
+    pairs = []
     for line in log.splitlines():
         match = FIGURE_LINE.fullmatch(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name in found:
-            raise SizingError(f"figure {name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SizingError(f"figure {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise SizingError(f"figure {name} is not finite: {text!r}")
-        found[name] = value
-
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizingError(f"figures missing from the log: {', '.join(missing)}")
-    return found
+        if match:
+            pairs.append((match.group(1), match.group(2)))
+    return read_values(pairs, names, SizingError)
 
 
 def run_netlister():
