@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # Cells of the library; a schematic joins the list once its layout is drawn clean
-CELLS := dnor_x1
+CELLS := dnor_x1 owddl_and2 wddl_or2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all venv netlist cells views check test signoff benchmark clean
@@ -46,7 +46,7 @@ views: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-test: venv netlist
+test: cells
 	$(PYTHON) -m pytest -v
 
 signoff: cells

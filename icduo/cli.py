@@ -7,9 +7,8 @@ from pathlib import Path
 
 from . import lef, netlist, rules, template
 from .fold import FoldError, fold
-from .order import OrderError
 from .layout import Cell, Label, finish, net_metal, write_gds
-from .order import orders
+from .order import OrderError, orders
 from .place import place
 from .route import RouteError, Router
 from .template import ROW_HEIGHT, Row
@@ -51,8 +50,8 @@ def directions(subckt):
     return table
 
 
-def net_orders(nets, terminals, limit):
-    """Supplies, then nets on diffusion, then nets on gates alone; later orders move each net to the front
+def first_order(nets, terminals):
+    """Supplies, then nets on diffusion, then nets on gates alone
 
     Gate nets go last because their pins can sit wherever room is left.
     """
@@ -60,11 +59,7 @@ def net_orders(nets, terminals, limit):
         return all(layer == "GatPoly" for layer, _ in terminals.get(net, []))
 
     signals = sorted((n for n in nets if n not in SUPPLIES), key=lambda n: (gates_only(n), n))
-    first = [n for n in SUPPLIES if n in nets] + signals
-    yield first
-    for index in range(1, min(limit, len(signals) + 1)):
-        net = signals[index - 1]
-        yield [net] + [n for n in first if n != net]
+    return [n for n in SUPPLIES if n in nets] + signals
 
 
 def synthesise(subckt, row):
@@ -77,7 +72,10 @@ def synthesise(subckt, row):
     for order in orders(fingers, ORDER_LIMIT):
         width = row.cell_width(2 * order.length)
         trial = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
-        for attempt in net_orders(nets, place(trial, order, row, fingers, ports).terminals, NET_ORDER_LIMIT):
+        attempt = first_order(nets, place(trial, order, row, fingers, ports).terminals)
+
+        # Route again with each net that failed moved to the front
+        for _ in range(NET_ORDER_LIMIT):
             cell = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
             template.draw(cell, row)
             placement = place(cell, order, row, fingers, ports)
@@ -92,6 +90,9 @@ def synthesise(subckt, row):
                 return cell
             except RouteError as error:
                 failure = error
+                if attempt[0] == error.net:
+                    break
+                attempt = [error.net] + [n for n in attempt if n != error.net]
     raise BuildError(f"{subckt.name}: {failure}")
 
 

@@ -80,27 +80,48 @@ class OrderError(Exception):
 
 @dataclass(frozen=True)
 class Side:
-    """Both rows of one branch, each chain shifted by whole gate slots"""
+    """Both rows of one branch, each chain shifted by whole gate slots
+
+    A gap is an empty slot across both rows, which leaves the channel room for wires.
+    """
 
     nmos: Chain
     pmos: Chain
     n_shift: int
     p_shift: int
+    gap: int | None = None
 
     @property
     def length(self):
-        return max(self.nmos.length + self.n_shift, self.pmos.length + self.p_shift)
+        return max(self.nmos.length + self.n_shift, self.pmos.length + self.p_shift) + (self.gap is not None)
 
     def slots(self, kind):
         chain, shift = (self.nmos, self.n_shift) if kind == "nmos" else (self.pmos, self.p_shift)
-        return [(slot + shift, item) for slot, item in zip(chain.gate_slots(), chain.items)]
+        slots = []
+        for slot, item in zip(chain.gate_slots(), chain.items):
+            slot += shift
+            if self.gap is not None and slot >= self.gap:
+                slot += 1
+            slots.append((slot, item))
+        return slots
+
+    def split_nets(self):
+        """Nets other than the supplies whose shared diffusion the gap cuts"""
+        split = 0
+        for kind in ("nmos", "pmos"):
+            slots = dict(self.slots(kind))
+            before, after = slots.get(self.gap - 1), slots.get(self.gap + 1)
+            if before and after and before.right == after.left and before.right not in ("VDD", "VSS"):
+                split += 1
+        return split
 
     def score(self):
         n_slots = dict(self.slots("nmos"))
         p_slots = dict(self.slots("pmos"))
         aligned = sum(1 for slot, item in n_slots.items()
                       if slot in p_slots and p_slots[slot].finger.gate == item.finger.gate)
-        return (self.length - 2 * aligned, self.nmos.breaks + self.pmos.breaks)
+        split = self.split_nets() if self.gap is not None else 0
+        return (self.length - 2 * aligned + 2 * split, self.nmos.breaks + self.pmos.breaks)
 
 
 @dataclass(frozen=True)
@@ -128,7 +149,12 @@ def sides(fingers, limit):
                 if shift and shift <= span - p_chain.length:
                     candidates.append(Side(n_chain, p_chain, 0, shift))
     candidates.sort(key=Side.score)
-    return candidates[:limit]
+    candidates = candidates[:limit]
+
+    # Add each placement again with a gap between two of its slots
+    spread = [Side(c.nmos, c.pmos, c.n_shift, c.p_shift, gap)
+              for c in candidates for gap in range(1, c.length)]
+    return sorted(candidates + spread, key=Side.score)[:limit]
 
 
 def pair_key(finger):

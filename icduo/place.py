@@ -24,7 +24,7 @@ class Placement:
 
 
 def contacted(net, fingers, ports):
-    """A shared diffusion needs a contact unless it joins exactly two fingers and nothing else"""
+    """A diffusion between two fingers needs a contact unless its net joins those two and nothing else"""
     if net in ports:
         return True
     uses = sum((f.drain == net) + (f.source == net) for f in fingers)
@@ -67,6 +67,7 @@ def place(cell, order, row, fingers, ports):
 
     for kind in ("nmos", "pmos"):
         spans = {}
+        sides = defaultdict(int)
         items = dict(order.slots(kind))
         for slot, item in sorted(items.items()):
             gate_column = 2 * slot + 1
@@ -98,6 +99,7 @@ def place(cell, order, row, fingers, ports):
 
             # Contacts of a shared column fit the narrower finger
             for column, net in ((left, item.left), (right, item.right)):
+                sides[column] += 1
                 old = spans.get(column)
                 if old is None or old[1][1] - old[1][0] > y1 - y0:
                     spans[column] = (net, (y0, y1))
@@ -111,7 +113,7 @@ def place(cell, order, row, fingers, ports):
 
         # Contacts and their Metal1 where the diffusion leaves the chain
         for column, (net, (y0, y1)) in sorted(spans.items()):
-            if not contacted(net, fingers, ports):
+            if sides[column] == 2 and not contacted(net, fingers, ports):
                 continue
             x = placement.column_x(column)
             stack = contact_stack(row, kind, y0, y1)

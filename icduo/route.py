@@ -13,9 +13,14 @@ STEP_COST = {METAL: 1.0, POLY: 3.0}
 VIA_COST = 12.0
 BEND_COST = 2.0
 
+# Pin pads on a gate contact, in order of preference
+PIN_PADS = ("tall", "wide")
+
 
 class RouteError(Exception):
-    pass
+    def __init__(self, net, message):
+        super().__init__(f"net {net}{message}")
+        self.net = net
 
 
 class Router:
@@ -79,6 +84,16 @@ class Router:
     def clear(self, layer, box, net):
         return all(box.distance(other) >= self.spacing(layer, other) for other in self.others(layer, box, net))
 
+    def pad_clear(self, box, net):
+        """Spacing of one Metal1 pad, which meets a wide shape's rule only over a long parallel run"""
+        for other in self.others(METAL, box, net):
+            facing = max(min(box.x1, other.x1) - max(box.x0, other.x0),
+                         min(box.y1, other.y1) - max(box.y0, other.y0))
+            space = self.spacing(METAL, other) if facing > self.row.wide_run else self.space[METAL]
+            if box.distance(other) < space:
+                return False
+        return True
+
     def joins(self, layer, box, net):
         """A new square that touches its own net's shapes must lie within their width or height
 
@@ -112,18 +127,28 @@ class Router:
             self.cache[key] = ok
         return self.cache[key]
 
-    def via_shapes(self, x, y, pin):
+    def via_shapes(self, x, y, pin=None):
+        """Contact, poly pad and Metal1 of a gate contact; a pin pad is tall or wide to meet M1.d
+
+        The wide pad rises from the contact's lower edge, which fits it into the track beside the
+        VSS rail.
+        """
         row = self.row
         pad = row.cont + 2 * row.poly_cont
         cont = centred(x, y, row.cont, row.cont)
         poly = centred(x, y, pad, pad)
-        if pin:
-            metal = centred(x, y, row.cont + 2 * row.metal_endcap, pin_height(row))
+        enclosed = row.cont + 2 * row.metal_endcap
+        if pin == "tall":
+            metal = centred(x, y, enclosed, row.up(max(-(-row.metal_area // enclosed), enclosed)))
+        elif pin == "wide":
+            height = max(row.track_height, row.cont)
+            width = row.up(-(-row.metal_area // height))
+            metal = Box(x - width // 2, cont.y0, x - width // 2 + width, cont.y0 + height)
         else:
-            metal = centred(x, y, row.cont, row.cont + 2 * row.metal_endcap)
+            metal = centred(x, y, row.cont, enclosed)
         return cont, poly, metal
 
-    def via_ok(self, ix, iy, net, pin=False):
+    def via_ok(self, ix, iy, net, pin=None):
         key = ("via", ix, iy, net, pin)
         if key not in self.cache:
             cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy], pin)
@@ -132,10 +157,14 @@ class Router:
                   and all(cont.distance(a) >= row.cont_poly_active for a in self.actives(poly))
                   and all(poly.distance(a) >= row.poly_active for a in self.actives(poly))
                   and all(cont.distance(c) >= row.cont_space for c in self.contacts(cont))
-                  and self.clear(POLY, poly, net) and self.clear(METAL, metal, net)
+                  and self.clear(POLY, poly, net)
+                  and (self.pad_clear(metal, net) if pin else self.clear(METAL, metal, net))
                   and self.joins(POLY, poly, net) and self.joins(METAL, metal, net))
             self.cache[key] = ok
         return self.cache[key]
+
+    def pin_shape(self, ix, iy, net):
+        return next((pin for pin in PIN_PADS if self.via_ok(ix, iy, net, pin)), None)
 
     # Search
 
@@ -224,10 +253,10 @@ class Router:
         for index in range(1, len(path)):
             if path[index - 1][0] != path[index][0]:
                 _, ix, iy = path[index]
-                self.add_via(net, self.xs[ix], self.ys[iy], pin=False)
+                self.add_via(net, self.xs[ix], self.ys[iy])
         self.changed()
 
-    def add_via(self, net, x, y, pin):
+    def add_via(self, net, x, y, pin=None):
         cont, poly, metal = self.via_shapes(x, y, pin)
         self.cell.add("Cont", cont, net)
         self.cell.add(POLY, poly, net)
@@ -246,7 +275,7 @@ class Router:
         for index in range(1, len(path)):
             if path[index - 1][0] != path[index][0]:
                 _, ix, iy = path[index]
-                cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy], pin=False)
+                cont, poly, metal = self.via_shapes(self.xs[ix], self.ys[iy])
                 boxes += [(POLY, poly), (METAL, metal)]
         return boxes
 
@@ -259,14 +288,14 @@ class Router:
         while pending:
             sources = self.nodes_of(tree, net)
             if not sources:
-                raise RouteError(f"net {net}: no free grid node on its terminals")
+                raise RouteError(net, ": no free grid node on its terminals")
             owner = {}
             for index, group in enumerate(pending):
                 for node in self.nodes_of(group, net):
                     owner.setdefault(node, index)
             path = self.search(net, sources, lambda node: node in owner)
             if path is None:
-                raise RouteError(f"net {net} cannot be routed in GatPoly and Metal1")
+                raise RouteError(net, " cannot be routed in GatPoly and Metal1")
             self.commit(net, path)
             tree += self.path_boxes(path) + pending.pop(owner[path[-1]])
 
@@ -274,18 +303,19 @@ class Router:
         if net in self.pins and not any(layer == METAL for layer, _ in tree):
             sources = {n for n in self.nodes_of(tree, net) if n[0] == POLY}
             if not sources:
-                raise RouteError(f"net {net}: nothing to put a pin on")
+                raise RouteError(net, ": nothing to put a pin on")
 
             def goal(node):
-                return node[0] == POLY and self.via_ok(node[1], node[2], net, pin=True)
+                return node[0] == POLY and self.pin_shape(node[1], node[2], net) is not None
 
             start = sorted(n for n in sources if goal(n))
             path = start[:1] or self.search(net, sources, goal)
             if not path:
-                raise RouteError(f"net {net}: no room for a Metal1 pin")
-            self.commit(net, path)
+                raise RouteError(net, ": no room for a Metal1 pin")
             layer, ix, iy = path[-1]
-            self.add_via(net, self.xs[ix], self.ys[iy], pin=True)
+            shape = self.pin_shape(ix, iy, net)
+            self.commit(net, path)
+            self.add_via(net, self.xs[ix], self.ys[iy], shape)
             self.changed()
 
     def mirrored(self, box):
@@ -344,9 +374,3 @@ def merge_touching(groups):
         merged.append(group)
     return merged
 
-
-def pin_height(row):
-    """Height of a pin pad on a gate contact that meets the Metal1 area rule"""
-    width = row.cont + 2 * row.metal_endcap
-    height = -(-row.metal_area // width)
-    return row.up(max(height, row.cont + 2 * row.metal_endcap))

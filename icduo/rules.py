@@ -17,7 +17,7 @@ NEEDED = (
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "Act_d", "Gat_e",
-    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
     "pSD_a", "pSD_b", "pSD_c", "pSD_d", "pSD_i", "pSD_j",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e",
 )

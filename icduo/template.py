@@ -45,6 +45,7 @@ class Row:
         self.metal_space = r.dbu_up(r["M1_b"])
         self.wide_space = r.dbu_up(r["M1_e"])
         self.wide_width = r.dbu(r["M1_e_w"])
+        self.wide_run = r.dbu(r["M1_e_cr"])
         self.metal_endcap = r.dbu_up(r["M1_c1"])
         self.metal_area = r.dbu_up(r["M1_d"]) * 1000
         self.poly_area = r.dbu_up(r["Gat_e"]) * 1000
@@ -68,6 +69,9 @@ class Row:
         track = RAIL_HALF + self.wide_space + self.metal_width // 2
         track = -(-track // self.step_y) * self.step_y
         self.n_contact_floor = track + self.metal_width // 2 + self.metal_space
+
+        # A pin pad in that track may fill it from the rail's spacing to the contacts' spacing
+        self.track_height = self.n_contact_floor - 2 * self.metal_space - RAIL_HALF
         self.n_bottom = self.n_contact_floor - self.active_cont
         self.n_top_limit = NWELL_BOTTOM - r.dbu_up(r["NW_d"])
         self.n_bottom_limit = TAP_HALF + self.active_space

@@ -329,3 +329,30 @@ def test_against_junction_sum(tmp_path):
     print(f"  YT - YF: AC {measured:.3f} fF, sum {expected:.3f} fF")
     assert math.copysign(1, measured) == math.copysign(1, expected)
     assert abs(measured / expected - 1) <= DIFFERENCE
+
+
+# On a drawn cell at the spacer the inverter that drives each output is on, so its channel
+# adds gate capacitance that the sum leaves out: both cells read 52% above their sums
+# at tt. The AC figure must lie from the sum to 80% above it, which half or twice the
+# capacitance (24% below or 204% above) fails.
+CELL_LOW, CELL_HIGH = 0.0, 0.80
+
+
+@pytest.mark.parametrize("cell", ["owddl_and2", "wddl_or2"])
+def test_extracted_cell_against_junction_sum(tmp_path, cell):
+    print(f"AC figures of the extracted {cell} against its capacitors and junctions")
+    extracted = subprocess.run(["signoff", "extract", "signoff/icduo.toml", cell], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    found = figures(run_bench(tmp_path, netlist, cell=cell))
+    text = netlist.read_text(encoding="utf-8")
+    junctions = balance.kit_junctions(os.environ.get("PDK_ROOT"), "mos_tt")
+
+    # Compare each output
+    for net in balance.OUTPUTS:
+        summed = balance.net_capacitance(text, cell, net, junctions).total * 1e15
+        measured = found[f"c_{net.lower()}_ff"]
+        deviation = measured / summed - 1
+        print(f"  {net}: AC {measured:.3f} fF, sum {summed:.3f} fF, {100 * deviation:+.1f}%")
+        assert CELL_LOW <= deviation <= CELL_HIGH

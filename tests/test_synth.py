@@ -157,8 +157,6 @@ def test_unpaired_branch_named(row):
         orders(fingers)
 
 
-@pytest.mark.xfail(strict=True, raises=cli.BuildError,
-                   reason="listed miss: the router finds no room for the Metal1 pin of BF in every order it tries")
 @pytest.mark.parametrize("name", ["owddl_and2", "wddl_or2"])
 def test_dual_rail_cell_routes(row, name):
     subckt = netlist.read(CASES / f"{name}.spice")
