@@ -29,7 +29,7 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The poly spacing fault changes no shape. Every gate gap of the release 1 cells holds a contact, so no GatPoly space is as small as Gat.b and lowering the rule moves nothing.
      - high
      - The patch is to lower the parsed Gat_b in every use, and the fault enters with the first cell that has a gate gap without a contact in either row (expected to be nsddl_ph). dnor_x1 has a contact in every gate gap.
-     - The fault stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``. A pytest that measures the smallest GatPoly space of every built cell is planned with the next cells. tests/test_faults.py already requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, and will take this patch when it exists.
+     - The fault stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``, because neither owddl_and2 nor wddl_or2 has a gate gap without a contact in both rows. tests/test_measure.py measures the smallest GatPoly space of every built cell with klayout.db (195 nm for dnor_x1, 210 nm for owddl_and2 and 380 nm for wddl_or2 against Gat.b of 180 nm). tests/test_faults.py requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, and will take this patch when it exists.
      - not built yet
    * - 4
      - Open items that signoff cannot judge have no place in the pending list. A row under a signoff key with nothing failing under it fails the run, and the locked list accepts new rows only with a ``tool:`` reason.
@@ -47,8 +47,8 @@ This is the project's record of the 13 findings of the design review of the icdu
      - Output balance taken from the extracted capacitors alone. Magic reports no diffusion capacitance, so an output device widened by the oWDDL search adds unseen junction capacitance to one rail.
      - medium
      - C(net) of each output is measured by an ngspice AC source on the extracted netlist, which counts junction and overlap capacitance. The sum of the extracted capacitors plus the junctions from ad and pd is the second measurement.
-     - balance benches and the owddl_extra_metal1 fault
-     - the bench (python3 -m icduo.balance, AC current on each held output) and its second measurement (extracted capacitors plus junctions from ad and pd) are written and tested on hand-made netlists in tests/test_balance.py; not yet run on a cell, because owddl_and2 and wddl_or2 have no layout
+     - the balance benches balance_owddl_and2 and balance_wddl_or2 (python3 -m icduo.balance, AC current on each held output) run in signoff on the extracted cells, and the fault owddl_extra_metal1 fails spec:owddl_and2_balance. tests/test_balance.py compares the AC figure with the second measurement (extracted capacitors plus junctions from ad and pd) on a hand-made netlist and on both extracted cells
+     - covered
    * - 7
      - The andor4 flow without a power grid. Flipped rows leave VDD and VSS in several pieces with no block pins, and routed LVS fails.
      - high

@@ -355,8 +355,8 @@ class Router:
             start = len(self.cell.shapes)
             self.route_net(net)
 
-            # Give the false twin of a true net the same wires, mirrored
-            twin = net[:-1] + "F" if net.endswith("T") else None
+            # Give the twin on the other rail the same wires, mirrored
+            twin = net[:-1] + {"T": "F", "F": "T"}[net[-1]] if net[-1:] in ("T", "F") else None
             if twin in pending and self.mirror_net(net, twin, self.cell.shapes[start:]):
                 pending.remove(twin)
                 self.twins.append((net, twin))

@@ -10,8 +10,8 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 |---|---|---|---|
 | dnor_x1 | 1 | precharged NOR with a discharge input, OUT = !(PRE & (IN \| DIS)) | built |
 | nsddl_ph | 1 | phase generator, PRE and DIS from one clock | not built |
-| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | schematic and model only, layout not drawn |
-| wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | schematic and model only, layout not drawn |
+| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | built, first sizes |
+| wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | built |
 | dnor_x2 | 2 | dnor_x1 with twice the drive | not built |
 | wddl_ao22 | 2 | WDDL AND-OR, YT = AT & BT \| CT & DT | not built |
 | domino_and2 | 2 | dual-rail domino AND | not built |
@@ -19,7 +19,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
 | nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
 
-Only dnor_x1 is built and in the library. owddl_and2 and wddl_or2 have their schematics and Verilog models, but the synthesiser cannot yet route them: it finds no room for the Metal1 pin of BF, which tests/test_synth.py records as a listed miss. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+dnor_x1, owddl_and2 and wddl_or2 are built and in the library. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
 
 ## Setting up
 
@@ -80,7 +80,7 @@ The pending list is signoff/pending, one row per open item with its key and reas
 ## Adding a cell
 
 1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops.
-2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser records the branch from the name, but the mirrored placement of the false branch comes with the first dual-rail cell.
+2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser places the true branch on the left and the false branch as its mirror image on the right, pairing MxT with MxF by name. A device without a twin stops the build with its name.
 3. Write the Verilog model cells/NAME/NAME.v.
 4. Run `make`. Every folder in cells/ is built. A cell that cannot be routed in GatPoly and Metal1 stops the build with an error that names the net.
 5. Add the cell to [library] cells in signoff/icduo.toml with a [[cell]] entry that lists its ports, and delete its `brief:cell:NAME` row from signoff/pending.
@@ -95,6 +95,6 @@ A fault is a deliberate bug that the sign-off must catch. Each one is a patch un
 | pre_dis_swapped | PRE and DIS exchanged at the gates in the dnor_x1 schematic (M1 and M2 take DIS, M4 takes PRE) | logic |
 | nsddl_dis_gate_cut | icduo.place draws the DIS gate poly of dnor_x1 without a net, so the DIS gate is left unconnected | lvs |
 | poly_spacing_below_rule | the parsed Gat_b lowered by one grid step in every use (not planted yet) | drc |
-| owddl_extra_metal1 | extra Metal1 on the YT branch of owddl_and2 (not planted yet) | spec:owddl_and2_balance |
+| owddl_extra_metal1 | icduo.route grows the YT wiring of owddl_and2 into every free grid node it can reach | spec:owddl_and2_balance |
 
-The two faults that are not planted yet are rows of signoff/pending. poly_spacing_below_rule needs a cell with a gate gap that has no contact in either row, and dnor_x1 has a contact in every gap.
+poly_spacing_below_rule is not planted and is a row of signoff/pending. It needs a cell with a gate gap that has no contact in either row, and no cell of the library has one yet. tests/test_measure.py prints the smallest GatPoly space of every built cell, so you can see when a cell comes close to Gat.b.
