@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := dnor_x1 owddl_and2 wddl_or2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells views check test signoff benchmark clean
+.PHONY: all venv netlist cells views check test signoff benchmark reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -57,6 +57,10 @@ check: test signoff
 # Synthesiser run time, median of several builds
 benchmark: venv netlist
 	$(PYTHON) -m icduo.benchmark --runs 7 $(CELLS)
+
+# RESET_B recovery and removal of nsddl_ph, written to doc/nsddl_ph_reset.md and never run by CI
+reset-timing: venv build/netlist/nsddl_ph.spice
+	$(PYTHON) -m icduo.measure.reset_timing
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 dnor_x1 sizing against sg13g2_nand2_1
 
 * Load the corner models, supply and temperature
-* python3 -m icduo.sizing writes sizing_corner.spice and the kit's .spiceinit
+* python3 -m icduo.measure.sizing writes sizing_corner.spice and the kit's .spiceinit
 * into the run folder. The .spiceinit puts the model and standard cell folders
 * on the source path, so the kit files are found by name.
 .include sizing_corner.spice

@@ -17,7 +17,7 @@ This is the project's record of the 13 findings of the design review of the icdu
      - DNOR with the PRE foot device M2 next to OUT. Discharge leaves node n1 at 0 V, and when PRE rises with IN = 0 the held OUT shares its charge with n1. The held 1 drops below the 90% of VDD that the logic check of signoff requires.
      - high
      - M2 is placed at the foot, below M3 and M4 in parallel, so n1 is cut off from OUT while IN and DIS are low. The dnor_x1 schematic is drawn in this order.
-     - signoff logic on dnor_x1 at tt and ss, in the CI sign-off run. The sizing bench (``python3 -m icduo.sizing``, doc/dnor_x1_sizing.md) also measures the held 1 at 2 fF at schematic level, and reports 107.9% of VDD at tt and 107.7% at ss.
+     - signoff logic on dnor_x1 at tt and ss, in the CI sign-off run. The sizing bench (``python3 -m icduo.measure.sizing``, doc/dnor_x1_sizing.md) also measures the held 1 at 2 fF at schematic level, and reports 107.9% of VDD at tt and 107.7% at ss.
      - covered
    * - 2
      - Gate columns on the 0.48 um site. The contacted gate pitch is 0.51 um, so on the site grid every contact lands closer to its gate than Cnt.f allows.
@@ -47,7 +47,7 @@ This is the project's record of the 13 findings of the design review of the icdu
      - Output balance taken from the extracted capacitors alone. Magic reports no diffusion capacitance, so an output device widened by the oWDDL search adds unseen junction capacitance to one rail.
      - medium
      - C(net) of each output is measured by an ngspice AC source on the extracted netlist, which counts junction and overlap capacitance. The sum of the extracted capacitors plus the junctions from ad and pd is the second measurement.
-     - the balance benches balance_owddl_and2 and balance_wddl_or2 (python3 -m icduo.balance, AC current on each held output) run in signoff on the extracted cells, and the fault owddl_extra_metal1 fails spec:owddl_and2_balance. tests/test_balance.py compares the AC figure with the second measurement (extracted capacitors plus junctions from ad and pd) on a hand-made netlist and on both extracted cells
+     - the balance benches balance_owddl_and2 and balance_wddl_or2 (python3 -m icduo.measure.balance, AC current on each held output) run in signoff on the extracted cells, and the fault owddl_extra_metal1 fails spec:owddl_and2_balance. tests/test_balance.py compares the AC figure with the second measurement (extracted capacitors plus junctions from ad and pd) on a hand-made netlist and on both extracted cells
      - covered
    * - 7
      - The andor4 flow without a power grid. Flipped rows leave VDD and VSS in several pieces with no block pins, and routed LVS fails.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from icduo import balance
+from icduo.measure import balance, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "balance"
@@ -50,7 +50,7 @@ def run_bench(folder, netlist, cell="wddl_or2", header=HEADER, path=None, signof
     if path:
         env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
     inputs = {"netlist": netlist, "header": header, "vdd": 1.2, "dir": folder / "run"}
-    command = [sys.executable, "-m", "icduo.balance", cell]
+    command = [sys.executable, "-m", "icduo.measure.balance", cell]
     for name, value in inputs.items():
         if signoff:
             env[f"SIGNOFF_{name.upper()}"] = str(value)
@@ -108,7 +108,7 @@ def test_good_log():
     print("reading both currents from a complete log")
     currents = balance.parse_currents(GOOD_LOG)
     assert currents == {"YT": pytest.approx(-6.283185307e-11), "YF": pytest.approx(-6.088406564e-11)}
-    assert balance.log_errors(GOOD_LOG) == []
+    assert ngspice.log_errors(GOOD_LOG) == []
     print("turning them into 10 fF on YT and 9.69 fF on YF")
     found = balance.read_figures(GOOD_LOG)
     assert found["c_yt_ff"] == pytest.approx(10, rel=1e-6)
@@ -143,7 +143,7 @@ def test_log_errors():
     print("finding the error lines of a failed run")
     log = ("Error on line 7 or its substitute:\n  c.xdut.c9 yt vss abcf\n"
            "  unknown parameter (abcf)\n    Simulation interrupted due to error!\n" + GOOD_LOG)
-    errors = balance.log_errors(log)
+    errors = ngspice.log_errors(log)
     print(f"  {errors}")
     assert len(errors) == 3
     print("refusing the figures of that run although both currents are there")
@@ -226,7 +226,7 @@ def test_signoff_variables(tmp_path):
 def test_missing_inputs(tmp_path):
     print("a run with no netlist, header, supply or folder must fail")
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "icduo.balance", "wddl_or2"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "icduo.measure.balance", "wddl_or2"], cwd=ROOT,
                             env=dict(env, PYTHONPATH=str(ROOT)), capture_output=True, text=True)
     print(f"  {result.stderr.strip()}")
     expect_failure(result, "--netlist, --header, --vdd, --dir")

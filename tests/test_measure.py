@@ -8,7 +8,7 @@ import pytest
 
 from icduo import rules
 from icduo.layout import LAYERS
-from icduo.measure import MeasureError, smallest_space
+from icduo.measure.layout import MeasureError, smallest_space
 
 ROOT = Path(__file__).resolve().parent.parent
 

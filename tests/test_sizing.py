@@ -2,7 +2,7 @@
 
 import pytest
 
-from icduo import sizing
+from icduo.measure import sizing
 
 GOOD_LOG = """\
 No. of Data Rows : 16451

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import LAYERS
+from ..layout import LAYERS
 
 # Spaces wider than this are not looked for
 REACH = 2000

@@ -4,15 +4,13 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngspice import read_values
+from .ngspice import KIT, log_errors, pdk_root, read_values
+from .ngspice import run as run_ngspice
 
-KIT = "ihp-sg13g2"
 FREQUENCY = 1e6
 AMPLITUDE = 1e-3
 OUTPUTS = ("YT", "YF")
@@ -154,17 +152,7 @@ def write_deck(cell, ports, header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|interrupted due to error|no simulations run|aborted|"
-    r"timestep too small|singular matrix|could not find|cannot open|unable to open|"
-    r"unknown (subckt|model|parameter|device)|too (few|many) (nodes|parameters)",
-    re.IGNORECASE)
 CURRENT_LINE = re.compile(r"\s*(im_y[tf])\s*=(.*)", re.IGNORECASE)
-
-
-def log_errors(log):
-    """Return the lines of an ngspice log that void the run."""
-    return [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
 
 
 def parse_currents(log):
@@ -214,48 +202,25 @@ def run(cell, netlist, header, vdd, folder):
     for label, path in (("netlist", netlist), ("header", header)):
         if not path.is_file():
             raise BalanceError(f"the {label} {path} does not exist")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
-        raise BalanceError(f"PDK_ROOT must name the folder that holds {KIT}")
+    pdk_root(BalanceError)
 
     # Read the port order and check the values
     text = netlist.read_text(encoding="utf-8", errors="replace")
     ports = read_ports(text, cell)
     check_values(text, cell)
 
-    # Stage the deck and the kit's .spiceinit
-    # Under signoff, SPICE_USERINIT_DIR names signoff's own .spiceinit, which ngspice
-    # reads in place of this copy.
+    # Stage the deck and run ngspice
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit",
-                    folder / ".spiceinit")
     deck = folder / "balance.sp"
     deck.write_text(write_deck(cell, ports, header.resolve(), netlist.resolve(), vdd),
                     encoding="utf-8")
-
-    # Run ngspice
-    # The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, so PDK is set
-    # here whatever the calling shell names.
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BalanceError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    log_path = folder / "balance.log"
-    log_path.write_text(log, encoding="utf-8")
+    log = run_ngspice(deck, folder, BalanceError)
 
     # Read the figures
-    # ngspice exits with 0 after most errors, so the log decides.
     try:
-        figures = read_figures(log)
+        return read_figures(log)
     except BalanceError as error:
-        raise BalanceError(f"{error}, see {log_path}") from None
-    if result.returncode != 0:
-        raise BalanceError(f"ngspice exited with {result.returncode}, see {log_path}")
-    return figures
+        raise BalanceError(f"{error}, see {folder / 'balance.log'}") from None
 
 
 @dataclass(frozen=True)
@@ -396,7 +361,7 @@ def net_capacitance(text, cell, net, junctions):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m icduo.balance",
+        prog="python3 -m icduo.measure.balance",
         description="Capacitance of YT and YF of a dual-rail cell at the spacer, from its "
                     "extracted netlist. Each option defaults to the SIGNOFF_ variable that "
                     "signoff sets.")

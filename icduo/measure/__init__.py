@@ -1,0 +1,1 @@
+"""Measurements: the ngspice runner and the project's own benches"""

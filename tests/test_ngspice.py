@@ -1,0 +1,109 @@
+"""ngspice runner tests"""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from icduo.measure import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = """resistor divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let half = v(b)
+echo "half_v = $&half"
+.endc
+.end
+"""
+
+
+def expect_error(function, *fragments):
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        function()
+    print(f"  {caught.value}")
+    for fragment in fragments:
+        assert fragment in str(caught.value)
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\n{body}\n", encoding="utf-8")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def write_deck(tmp_path, text=DECK):
+    path = tmp_path / "divider.sp"
+    path.write_text(text, encoding="utf-8")
+    return path
+
+
+def test_run(tmp_path):
+    print("a divider runs in its own folder with one thread and keeps its log")
+    folder = tmp_path / "run"
+    log = ngspice.run(write_deck(tmp_path), folder)
+    assert ngspice.read_figures(log, ["half_v"], ngspice.NgspiceError) == {"half_v": 0.5}
+    assert (folder / "divider.log").read_text(encoding="utf-8") == log
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text(encoding="utf-8")
+
+
+def test_error_line(tmp_path):
+    print("a deck with an unknown model fails although ngspice exits with 0")
+    deck = write_deck(tmp_path, DECK.replace("R2 b 0 1k", "M1 b a 0 0 nomodel"))
+    expect_error(lambda: ngspice.run(deck, tmp_path / "run"), "ngspice reported")
+
+
+def test_exit_code(tmp_path, monkeypatch):
+    print("an ngspice that prints a clean log and exits with 3 fails")
+    fake_ngspice(tmp_path, monkeypatch, "echo 'half_v = 0.5'\nexit 3")
+    expect_error(lambda: ngspice.run(write_deck(tmp_path), tmp_path / "run"), "exited with 3")
+
+
+def test_time_out(tmp_path, monkeypatch):
+    print("an ngspice that runs past its time-out fails")
+    fake_ngspice(tmp_path, monkeypatch, "sleep 5")
+    expect_error(lambda: ngspice.run(write_deck(tmp_path), tmp_path / "run", timeout=1),
+                 "within 1 s")
+
+
+def test_no_ngspice(tmp_path, monkeypatch):
+    print("a path without ngspice fails")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    expect_error(lambda: ngspice.run(write_deck(tmp_path), tmp_path / "run"), "did not run")
+
+
+def test_no_kit(tmp_path, monkeypatch):
+    print("a PDK_ROOT without ihp-sg13g2 fails")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    expect_error(lambda: ngspice.run(write_deck(tmp_path), tmp_path / "run"), "PDK_ROOT")
+
+
+def test_stage_deck(tmp_path):
+    print("a staged deck keeps its title first and includes the given files after it")
+    staged = ngspice.stage_deck(write_deck(tmp_path), tmp_path / "run", [tmp_path / "h.spice"],
+                                name="run.sp")
+    lines = staged.read_text(encoding="utf-8").splitlines()
+    assert lines[0] == "resistor divider"
+    assert lines[1] == f'.include "{tmp_path / "h.spice"}"'
+    assert lines[2:] == DECK.splitlines()[1:]
+
+
+def test_corners():
+    print("the locked corners are tt at 1.2 V, 27 C and ss at 1.08 V, 125 C")
+    found = {corner.name: corner for corner in ngspice.corners()}
+    assert found["tt"] == ngspice.Corner("tt", "mos_tt", 1.2, 27)
+    assert found["ss"] == ngspice.Corner("ss", "mos_ss", 1.08, 125)
+    assert ".lib cornerMOSlv.lib mos_ss\n.param vdd=1.08\n.temp 125\n" in ngspice.header(found["ss"])
+
+
+def test_garbled_corners(tmp_path):
+    print("a limits file without corners fails")
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n', encoding="utf-8")
+    expect_error(lambda: ngspice.corners(path), "no corners")

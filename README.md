@@ -19,7 +19,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
 | nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
 
-dnor_x1, owddl_and2 and wddl_or2 are built and in the library. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+dnor_x1, owddl_and2 and wddl_or2 are built and in the library. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.measure.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
 
 ## Setting up
 
@@ -51,6 +51,7 @@ make check
 | `make check` | runs the tests and the sign-off |
 | `make views` | copies build/lef/*.lef to lef/ |
 | `make benchmark` | times the synthesiser on every cell, seven builds each, and prints the median |
+| `make reset-timing` | measures the RESET_B recovery and removal of nsddl_ph at tt and ss and writes doc/nsddl_ph_reset.md (never run by CI) |
 | `make clean` | removes build/ |
 
 Every build writes only under build/. The committed LEF files in lef/ change only when you run `make views`.
@@ -65,7 +66,8 @@ The pending list is signoff/pending, one row per open item with its key and reas
 
 | Path | Contents |
 |---|---|
-| icduo/ | the synthesiser (rules, netlist, fold, order, place, route, template, layout, lef, cli) and the sizing run |
+| icduo/ | the synthesiser (rules, netlist, fold, order, place, route, template, layout, lef, cli) |
+| icduo/measure/ | the measurements, apart from the synthesiser: the ngspice runner (ngspice), the balance bench (balance), the dnor_x1 sizing run (sizing), the phase bench post-processing (phases), the nsddl_ph reset timing (reset_timing) and the GatPoly space (layout) |
 | cells/CELL/ | CELL.sch, the Verilog model CELL.v and the cell's README |
 | cells/xschemrc | xschem set-up that loads the PDK's |
 | lef/ | LEF views, copied from build/lef/ by `make views` and committed |

@@ -40,7 +40,7 @@ The nmos bulks are on VSS and the pmos bulk is on VDD. The pull-down is in foot 
 
 ## Sizing
 
-The widths were chosen by comparing the fall of OUT with the fall of Y of the kit cell `sg13g2_nand2_1`, which has the same two nmos in series (0.74 um each) and 1.12 um pmos. The comparison is made at schematic level by `python3 -m icduo.sizing`, which netlists `dnor_x1.sch`, runs `benches/dnor_sizing.sp` with ngspice at tt and ss, and writes `doc/dnor_x1_sizing.md`. Both outputs drive 10 fF and both inputs have 50 ps edges. IN rises with PRE high and DIS low from a precharged OUT, and A of `sg13g2_nand2_1` takes the same edge with B high. Delays run from 50% of the input to 50% of the output. The figures below are copied from that report, for the widths in the table above.
+The widths were chosen by comparing the fall of OUT with the fall of Y of the kit cell `sg13g2_nand2_1`, which has the same two nmos in series (0.74 um each) and 1.12 um pmos. The comparison is made at schematic level by `python3 -m icduo.measure.sizing`, which netlists `dnor_x1.sch`, runs `benches/dnor_sizing.sp` with ngspice at tt and ss, and writes `doc/dnor_x1_sizing.md`. Both outputs drive 10 fF and both inputs have 50 ps edges. IN rises with PRE high and DIS low from a precharged OUT, and A of `sg13g2_nand2_1` takes the same edge with B high. Delays run from 50% of the input to 50% of the output. The figures below are copied from that report, for the widths in the table above.
 
 | Figure | tt (1.20 V, 27 C) | ss (1.08 V, 125 C) |
 |---|---|---|
@@ -56,7 +56,7 @@ The nmos stay at the 0.74 um of `sg13g2_nand2_1`. M1 was first run at 1.12 um wi
 To run the comparison again, you need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with ngspice and xschem on the path. From the repository root, run:
 
 ```
-python3 -m icduo.sizing
+python3 -m icduo.measure.sizing
 ```
 
 ## Held 1
