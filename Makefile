@@ -11,7 +11,9 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # Cells of the library; a schematic joins the list once its layout is drawn clean
 CELLS := dnor_x1 owddl_and2 wddl_or2
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# Every schematic is netlisted, drawn or not, for the benches and tests that simulate it
+SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
 .PHONY: all venv netlist cells views check test signoff benchmark reset-timing clean
 
@@ -28,7 +30,7 @@ $(VENV)/stamp: pyproject.toml
 venv: $(VENV)/stamp
 
 # Schematic netlists from xschem, which exits 0 even when it writes nothing
-$(foreach cell,$(CELLS),$(eval build/netlist/$(cell).spice: cells/$(cell)/$(cell).sch cells/xschemrc))
+$(foreach cell,$(SCHEMATICS),$(eval build/netlist/$(cell).spice: cells/$(cell)/$(cell).sch cells/xschemrc))
 $(NETLISTS): build/netlist/%.spice:
 	@mkdir -p build/netlist "$${HOME}/.xschem"
 	rm -f $@

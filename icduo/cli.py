@@ -9,15 +9,14 @@ from . import lef, netlist, rules, template
 from .fold import FoldError, fold
 from .layout import Cell, Label, finish, net_metal, write_gds
 from .order import OrderError, orders
-from .place import place
+from .place import cell_width, place
 from .route import RouteError, Router
 from .template import ROW_HEIGHT, Row
 
 SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
-# Placement candidates tried per cell, and net orders tried per placement
+# Placement candidates tried per cell
 ORDER_LIMIT = 12
-NET_ORDER_LIMIT = 4
 
 
 class BuildError(Exception):
@@ -62,37 +61,29 @@ def first_order(nets, terminals):
     return [n for n in SUPPLIES if n in nets] + signals
 
 
-def synthesise(subckt, row):
+def synthesise(subckt, row, placements=ORDER_LIMIT):
+    """Draw the cell on the first of its candidate placements that routes"""
     check_bulks(subckt)
     fingers = fold(subckt.devices, row)
     ports = set(subckt.ports)
     nets = sorted({f.gate for f in fingers} | {f.drain for f in fingers} | {f.source for f in fingers} | ports)
     failure = None
 
-    for order in orders(fingers, ORDER_LIMIT):
-        width = row.cell_width(2 * order.length)
-        trial = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
-        attempt = first_order(nets, place(trial, order, row, fingers, ports).terminals)
-
-        # Route again with each net that failed moved to the front
-        for _ in range(NET_ORDER_LIMIT):
-            cell = Cell(subckt.name, width, ROW_HEIGHT, list(subckt.ports))
-            template.draw(cell, row)
-            placement = place(cell, order, row, fingers, ports)
-            terminals = placement.terminals
-            for supply in SUPPLIES:
-                terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
-            pins = ports - set(SUPPLIES)
-            axis = placement.centre if order.mirrored else None
-            router = Router(cell, row, terminals, placement.gates, pins, placement.origin, axis)
-            try:
-                router.route(attempt)
-                return cell
-            except RouteError as error:
-                failure = error
-                if attempt[0] == error.net:
-                    break
-                attempt = [error.net] + [n for n in attempt if n != error.net]
+    for order in orders(fingers, placements):
+        cell = Cell(subckt.name, cell_width(order, row, fingers, ports), ROW_HEIGHT, list(subckt.ports))
+        template.draw(cell, row)
+        placement = place(cell, order, row, fingers, ports)
+        terminals = placement.terminals
+        for supply in SUPPLIES:
+            terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
+        pins = ports - set(SUPPLIES)
+        axis = placement.centre if order.mirrored else None
+        router = Router(cell, row, terminals, placement.gates, pins, placement.xs, axis)
+        try:
+            router.route(first_order(nets, terminals))
+            return cell
+        except RouteError as error:
+            failure = error
     raise BuildError(f"{subckt.name}: {failure}")
 
 

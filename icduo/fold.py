@@ -31,25 +31,33 @@ def branch_of(name):
 
 
 def fold(devices, row):
-    """Split each device into equal fingers that fit its row's diffusion"""
+    """Split each device into fingers that fit its row's diffusion
+
+    The fingers of one device differ by at most one grid step, wider ones first, and add up to
+    exactly the device's width. LVS merges parallel fingers and compares only the total.
+    """
     fingers = []
     for device in devices:
         total = round(device.w * 1000)
         count = device.ng * device.m
         limit = row.max_width[device.kind]
+        if total % row.grid:
+            raise FoldError(f"{device.name}: {total} nm is off the {row.grid} nm grid")
+        steps = total // row.grid
 
-        # Add fingers until each fits the row
-        while total / count > limit:
+        # Add fingers until the widest fits the row
+        while -(-steps // count) * row.grid > limit:
             count += device.m
-        width = total / count
-        if width % row.grid:
-            raise FoldError(f"{device.name}: {total} nm in {count} fingers is off the {row.grid} nm grid")
-        if width < row.cont + 2 * row.active_cont:
-            raise FoldError(f"{device.name}: finger width {width:.0f} nm cannot hold a contact")
 
-        for index in range(count):
+        # Share the grid steps out, wider fingers first
+        narrow, wide = divmod(steps, count)
+        widths = [(narrow + 1) * row.grid] * wide + [narrow * row.grid] * (count - wide)
+        if widths[-1] < row.cont + 2 * row.active_cont:
+            raise FoldError(f"{device.name}: finger width {widths[-1]} nm cannot hold a contact")
+
+        for index, width in enumerate(widths):
             name = device.name if count == 1 else f"{device.name}.{index}"
             fingers.append(Finger(name, device.name, device.kind, device.drain, device.gate,
-                                  device.source, int(width), branch_of(device.name)))
+                                  device.source, width, branch_of(device.name)))
     return fingers
 

@@ -57,11 +57,12 @@ def centred(x, y, width, height):
     return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 
 
-@dataclass
+@dataclass(eq=False)
 class Shape:
     layer: str
     box: Box
     net: str | None = None
+    routed: bool = False
 
 
 @dataclass
@@ -80,8 +81,10 @@ class Cell:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
 
-    def add(self, layer, box, net=None):
-        self.shapes.append(Shape(layer, box, net))
+    def add(self, layer, box, net=None, routed=False):
+        shape = Shape(layer, box, net, routed)
+        self.shapes.append(shape)
+        return shape
 
     def on(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]

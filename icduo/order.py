@@ -1,6 +1,7 @@
 """Diffusion chains of each row"""
 
 import itertools
+from collections import Counter
 from dataclasses import dataclass
 
 
@@ -121,7 +122,28 @@ class Side:
         aligned = sum(1 for slot, item in n_slots.items()
                       if slot in p_slots and p_slots[slot].finger.gate == item.finger.gate)
         split = self.split_nets() if self.gap is not None else 0
-        return (self.length - 2 * aligned + 2 * split, self.nmos.breaks + self.pmos.breaks)
+        boxed = sum(1 for slot, item in n_slots.items()
+                    if slot in p_slots and p_slots[slot].finger.gate != item.finger.gate
+                    and self.closed(slot - 1) and self.closed(slot))
+        return (self.length - 2 * aligned + 2 * split + 2 * boxed, self.nmos.breaks + self.pmos.breaks)
+
+    def closed(self, slot):
+        """True where both rows run on through the gap after slot on a net that joins two fingers only
+
+        Such a gap is drawn at the poly pitch, so a gate between two of them with other nets
+        above and below it has no room beside it for a contact.
+        """
+        for kind in ("nmos", "pmos"):
+            slots = dict(self.slots(kind))
+            before, after = slots.get(slot), slots.get(slot + 1)
+            if before is None or after is None or before.right != after.left or before.right in ("VDD", "VSS"):
+                return False
+            chain = self.nmos if kind == "nmos" else self.pmos
+            uses = sum((i.left == before.right) + (i.right == before.right) for i in chain.items)
+            gates = sum(i.finger.gate == before.right for i in self.nmos.items + self.pmos.items)
+            if uses > 2 or gates:
+                return False
+        return True
 
 
 @dataclass(frozen=True)
@@ -197,6 +219,8 @@ def orders(fingers, limit=40):
     true = [f for f in fingers if f.branch == "T"]
     false = [f for f in fingers if f.branch == "F"]
     shared = [f for f in fingers if f.branch == "S"]
+    if not true and not false and len(groups(shared)) > 1:
+        return strung(shared, limit)
     if not true and not false:
         return [Order((("nmos", tuple(side.slots("nmos"))), ("pmos", tuple(side.slots("pmos")))), side.length)
                 for side in sides(shared, limit)]
@@ -224,4 +248,152 @@ def orders(fingers, limit=40):
     if not found:
         names = ", ".join(sorted(f.device for f in true))
         raise OrderError(f"cannot pair devices column for column: no order of {names} has a mirrored twin")
+    return found[:limit]
+
+
+SUPPLY_NETS = ("VDD", "VSS")
+
+# Candidate local orders kept per group, and partial rows kept while groups are strung together
+GROUP_VARIANTS = 3
+BEAM_WIDTH = 150
+
+# Cost of one gate slot of cell width against one net passing one column
+SLOT_COST = 12
+
+
+@dataclass(frozen=True)
+class Block:
+    """Both rows of one channel-connected group, slots counted from its left edge"""
+
+    rows: tuple
+    length: int
+
+    def items(self, kind):
+        return dict(dict(self.rows)[kind])
+
+    def end(self, kind, right):
+        item = self.items(kind).get(self.length - 1 if right else 0)
+        if item is None:
+            return None
+        return item.right if right else item.left
+
+    def flipped(self):
+        rows = []
+        for kind, items in self.rows:
+            turned = [(self.length - 1 - slot, Placed(item.finger, item.right, item.left)) for slot, item in items]
+            rows.append((kind, tuple(sorted(turned, key=lambda pair: pair[0]))))
+        return Block(tuple(rows), self.length)
+
+
+def groups(fingers):
+    """Fingers joined through diffusion on nets other than the supplies"""
+    parent = {}
+
+    def find(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for finger in fingers:
+        ends = [net for net in (finger.drain, finger.source) if net not in SUPPLY_NETS]
+        if len(ends) == 2:
+            parent[find(ends[0])] = find(ends[1])
+
+    found = {}
+    for finger in fingers:
+        ends = [net for net in (finger.drain, finger.source) if net not in SUPPLY_NETS]
+        key = find(ends[0]) if ends else finger.name
+        found.setdefault(key, []).append(finger)
+    return sorted(found.values(), key=lambda group: min(f.name for f in group))
+
+
+def blocks(group, limit):
+    """Local orders of one group, each also turned left to right"""
+    found = []
+    for side in sides(group, limit)[:GROUP_VARIANTS]:
+        block = Block(tuple((kind, tuple(side.slots(kind))) for kind in ("nmos", "pmos")), side.length)
+        found += [block, block.flipped()]
+    return found
+
+
+def crowding(placed, frontier=None, open_nets=()):
+    """Sum over the columns of the square of the number of nets that pass each one
+
+    Supplies are left out. A net that still has terminals to place runs on to the frontier,
+    where they will start. Squaring makes a few crowded columns cost more than many light ones.
+    """
+    low, high = {}, {}
+    for offset, block in placed:
+        for kind, items in block.rows:
+            for slot, item in items:
+                column = 2 * (offset + slot)
+                for net, x in ((item.finger.gate, column + 1), (item.left, column), (item.right, column + 2)):
+                    if net in SUPPLY_NETS:
+                        continue
+                    low[net] = min(low.get(net, x), x)
+                    high[net] = max(high.get(net, x), x)
+    if frontier is not None:
+        for net in open_nets:
+            if net in low:
+                high[net] = max(high[net], frontier)
+    passing = Counter()
+    for net in low:
+        passing.update(range(low[net] + 1, high[net]))
+    return sum(count * count for count in passing.values())
+
+
+def group_nets(group):
+    return {net for f in group for net in (f.gate, f.drain, f.source)} - set(SUPPLY_NETS)
+
+
+def joined_at(placed, length, block):
+    """Slot at which block can follow the placed ones, one slot on where the diffusion ends clash"""
+    if not placed:
+        return 0
+    last = placed[-1][1]
+    for kind in ("nmos", "pmos"):
+        left, right = last.end(kind, True), block.end(kind, False)
+        if left is not None and right is not None and left != right:
+            return length + 1
+    return length
+
+
+def strung(fingers, limit):
+    """Orders that string the channel-connected groups side by side, cheapest first"""
+    parts = groups(fingers)
+    options = [blocks(group, limit) for group in parts]
+    nets = [group_nets(group) for group in parts]
+    beam = [((), (), 0)]
+    for _ in options:
+        grown = []
+        for used, placed, length in beam:
+            for index, choices in enumerate(options):
+                if index in used:
+                    continue
+                rest = [k for k in range(len(parts)) if k not in used and k != index]
+                left = set().union(*(nets[k] for k in rest))
+                waiting = len(set().union(*(nets[k] for k in used + (index,))) & left)
+                remaining = sum(options[k][0].length for k in rest)
+                for block in choices:
+                    offset = joined_at(placed, length, block)
+                    extended = placed + ((offset, block),)
+                    end = offset + block.length
+                    cost = (SLOT_COST * end + crowding(extended, 2 * end, left)
+                            + 2 * waiting * waiting * remaining)
+                    grown.append((cost, used + (index,), extended, end))
+        grown.sort(key=lambda state: (state[0], state[1]))
+        beam = [(used, placed, length) for _, used, placed, length in grown[:BEAM_WIDTH]]
+
+    found = []
+    seen = set()
+    beam.sort(key=lambda state: (SLOT_COST * state[2] + crowding(state[1]), state[0]))
+    for used, placed, length in beam:
+        rows = []
+        for kind in ("nmos", "pmos"):
+            items = [(offset + slot, item) for offset, block in placed for slot, item in block.items(kind).items()]
+            rows.append((kind, tuple(sorted(items, key=lambda pair: pair[0]))))
+        order = Order(tuple(rows), length)
+        if order not in seen:
+            seen.add(order)
+            found.append(order)
     return found[:limit]

@@ -4,23 +4,31 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from .layout import Box
+from .template import SITE_WIDTH
 
 
 @dataclass
 class Placement:
-    columns: int
-    origin: int
+    """x of every grid column; even columns hold contacts, odd ones gates"""
+
+    xs: list
     terminals: dict = field(default_factory=lambda: defaultdict(list))
     gates: dict = field(default_factory=lambda: defaultdict(list))
-    half_pitch: int = 0
+
+    @property
+    def columns(self):
+        return len(self.xs) - 1
+
+    @property
+    def origin(self):
+        return self.xs[0]
 
     def column_x(self, index):
-        """x of grid column index; even columns hold contacts, odd ones gates"""
-        return self.origin + index * self.half_pitch
+        return self.xs[index]
 
     @property
     def centre(self):
-        return self.origin + self.columns * self.half_pitch // 2
+        return (self.xs[0] + self.xs[-1]) // 2
 
 
 def contacted(net, fingers, ports):
@@ -51,18 +59,58 @@ def contact_stack(row, kind, y0, y1):
     return [bottom + k * (row.cont + row.cont_space) for k in range(count)]
 
 
+def tight(order, fingers, ports, slot):
+    """True where the gap after slot has no contact in either row, so gates may sit Gat.b apart
+
+    Each row either holds nothing on both sides of the gap or runs one diffusion of one
+    width through it, on a net that needs no contact.
+    """
+    used = False
+    for kind in ("nmos", "pmos"):
+        items = dict(order.slots(kind))
+        before, after = items.get(slot), items.get(slot + 1)
+        if before is None and after is None:
+            continue
+        if before is None or after is None or before.right != after.left:
+            return False
+        if before.finger.width != after.finger.width or contacted(before.right, fingers, ports):
+            return False
+        used = True
+    return used
+
+
+def column_offsets(order, row, fingers, ports):
+    """x of every column from the first contact column, with tight gaps at the poly pitch"""
+    loose = row.half_pitch
+    pitch = row.gate_length + row.poly_space
+    left = pitch // 2 - (pitch // 2) % row.grid
+    xs = [0, loose]
+    for slot in range(1, order.length):
+        if tight(order, fingers, ports, slot - 1):
+            xs += [xs[-1] + left, xs[-1] + pitch]
+        else:
+            xs += [xs[-1] + loose, xs[-1] + 2 * loose]
+    xs.append(xs[-1] + loose)
+    return xs
+
+
+def cell_width(order, row, fingers, ports):
+    right = column_offsets(order, row, fingers, ports)[-1] + 2 * row.first_column
+    return -(-right // SITE_WIDTH) * SITE_WIDTH
+
+
 def place(cell, order, row, fingers, ports):
     """Draw diffusion, gates and diffusion contacts; return every net's terminals
 
     A mirrored order is centred in the cell so that its false branch reflects its true one
     about the cell's centre line, to the nearest grid step.
     """
-    columns = 2 * order.length
+    offsets = column_offsets(order, row, fingers, ports)
     origin = row.first_column
     if order.mirrored:
-        spare = cell.width - 2 * row.first_column - columns * row.half_pitch
+        spare = cell.width - 2 * row.first_column - offsets[-1]
         origin += spare // 2 - (spare // 2) % row.grid
-    placement = Placement(columns=columns, origin=origin, half_pitch=row.half_pitch)
+    placement = Placement([origin + x for x in offsets])
     half = row.cont // 2
 
     for kind in ("nmos", "pmos"):

@@ -94,14 +94,6 @@ class Row:
             return bottom, bottom + width
         return self.p_top - width, self.p_top
 
-    def column_x(self, index):
-        """x of grid column index; even columns hold contacts, odd ones gates"""
-        return self.first_column + index * self.half_pitch
-
-    def cell_width(self, last_column):
-        right = self.column_x(last_column) + self.first_column
-        return -(-right // SITE_WIDTH) * SITE_WIDTH
-
 
 def draw(cell, row):
     """Rails, taps, wells, implant and boundary of a cell of the row"""

@@ -38,7 +38,7 @@ MACRO owddl_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.71 0.4 4.12 0.62 ;
+        RECT 3.87 1.865 4.13 2.215 ;
     END
   END BF
   PIN YT
@@ -97,36 +97,33 @@ MACRO owddl_and2
         RECT 1.285 0.22 1.445 0.8 ;
         RECT 1.745 0.8 2.005 0.82 ;
         RECT 1.745 0.98 2.005 1.3 ;
-        RECT 3.275 0.8 3.535 1 ;
-        RECT 3.275 1 3.995 1.16 ;
-        RECT 3.275 1.16 3.535 1.3 ;
+        RECT 3.275 0.8 3.535 1.3 ;
         RECT 3.325 0.22 3.485 0.8 ;
         RECT 3.785 0.8 4.045 0.96 ;
-        RECT 3.785 0.96 3.995 1 ;
+        RECT 3.835 0.22 3.995 0.8 ;
         RECT 4.805 0.8 5.065 0.96 ;
         RECT 4.855 0.22 5.015 0.8 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.215 0.8 0.475 1.3 ;
-      RECT 0.265 1.3 0.425 2.26 ;
-      RECT 0.265 2.26 1.53 2.42 ;
+      RECT 0.215 0.8 0.475 1.12 ;
+      RECT 0.215 1.12 0.68 1.3 ;
+      RECT 0.52 1.3 0.68 2.26 ;
+      RECT 0.52 2.26 1.53 2.42 ;
       RECT 0.725 2.63 0.985 3.13 ;
       RECT 0.775 2.42 0.935 2.63 ;
-      RECT 1.37 1.72 2.125 1.88 ;
-      RECT 1.37 1.88 1.53 2.26 ;
-      RECT 1.965 1.67 2.125 1.72 ;
-      RECT 1.965 1.88 2.125 1.93 ;
-      RECT 3.155 1.67 3.315 1.72 ;
-      RECT 3.155 1.72 4.505 1.88 ;
-      RECT 3.155 1.88 3.315 1.93 ;
+      RECT 1.37 1.96 2.125 2.12 ;
+      RECT 1.37 2.12 1.53 2.26 ;
+      RECT 1.965 1.67 2.125 1.96 ;
+      RECT 3.155 1.48 4.505 1.64 ;
+      RECT 3.155 1.64 3.315 1.93 ;
       RECT 4.295 0.8 4.555 0.96 ;
-      RECT 4.345 0.96 4.505 1.72 ;
-      RECT 4.345 1.88 4.505 2.68 ;
-      RECT 4.345 2.68 5.065 2.84 ;
-      RECT 4.805 2.63 5.065 2.68 ;
-      RECT 4.805 2.84 5.065 3.13 ;
+      RECT 4.345 0.96 4.505 1.48 ;
+      RECT 4.345 1.64 4.505 2.8 ;
+      RECT 4.345 2.8 5.065 2.96 ;
+      RECT 4.805 2.63 5.065 2.8 ;
+      RECT 4.805 2.96 5.065 3.13 ;
   END
 END owddl_and2
 

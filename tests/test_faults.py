@@ -31,11 +31,24 @@ def copy_project(target):
         shutil.copyfile(CASES / f"{cell}.spice", target / "build" / "netlist" / f"{cell}.spice")
 
 
-def build_all(project):
-    cells = sorted(p.stem for p in (project / "build" / "netlist").glob("*.spice"))
+def cheapest_first():
+    """Library cells in order of their device count, so a fault found early skips the big cells"""
+    counts = {cell: sum(1 for line in (CASES / f"{cell}.spice").read_text().splitlines()
+                        if line.upper().startswith("X")) for cell in library()}
+    return sorted(counts, key=lambda cell: (counts[cell], cell))
+
+
+def build(project, cell):
     environment = dict(os.environ, PYTHONPATH=str(project))
-    subprocess.run([sys.executable, "-m", "icduo.cli", "build", *cells], cwd=project, env=environment, check=True)
-    return cells
+    subprocess.run([sys.executable, "-m", "icduo.cli", "build", cell], cwd=project, env=environment, check=True)
+    return project / "build" / "gds" / f"{cell}.gds"
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    project = tmp_path_factory.mktemp("clean")
+    copy_project(project)
+    return project
 
 
 def geometry(path):
@@ -58,18 +71,33 @@ def test_layout_faults_exist():
 
 
 @pytest.mark.parametrize("patch", layout_faults(), ids=lambda p: p.stem)
-def test_fault_changes_a_gds(patch, tmp_path):
+def test_fault_changes_a_gds(patch, clean, tmp_path):
     first = patch.read_text().splitlines()[0].lower()
     assert "deliberate test bug" in first
 
-    clean = tmp_path / "clean"
     faulty = tmp_path / "faulty"
-    copy_project(clean)
     copy_project(faulty)
     subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=faulty, check=True)
 
-    cells = build_all(clean)
-    build_all(faulty)
-    moved = [c for c in cells if changed(clean / "build" / "gds" / f"{c}.gds", faulty / "build" / "gds" / f"{c}.gds")]
-    print(f"{patch.stem} changes the GDS of {moved}")
-    assert moved
+    # Build cell by cell until one differs
+    for cell in cheapest_first():
+        reference = clean / "build" / "gds" / f"{cell}.gds"
+        if not reference.is_file():
+            build(clean, cell)
+        print(f"{patch.stem}: building {cell}")
+        if changed(reference, build(faulty, cell)):
+            print(f"{patch.stem} changes the GDS of {cell}")
+            return
+    pytest.fail(f"{patch.stem} changes no GDS of {' '.join(cheapest_first())}")
+
+
+def test_cases_match_schematics():
+    """The netlists the fault tests build from are the ones xschem writes today"""
+    for cell in library():
+        built = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not built.is_file():
+            pytest.fail(f"{built} is missing; run make first")
+        ours = [line for line in (CASES / f"{cell}.spice").read_text().splitlines() if not line.startswith("**")]
+        theirs = [line for line in built.read_text().splitlines() if not line.startswith("**")]
+        print(f"{cell}: tests/cases copy against build/netlist")
+        assert ours == theirs, f"tests/cases/{cell}.spice differs from {built}; copy it again"

@@ -9,7 +9,9 @@ import pytest
 from icduo import cli, netlist, rules
 from icduo.fold import FoldError, fold
 from icduo.layout import LAYERS, Box, Cell
+from icduo.measure.layout import smallest_space
 from icduo.order import OrderError, orders
+from icduo.place import column_offsets
 from icduo.route import RouteError, Router
 from icduo.template import ROW_HEIGHT, SITE_WIDTH, Row
 
@@ -40,7 +42,36 @@ def region(layout, layer):
 def test_pitch_from_rules(row):
     print("contacted gate pitch is Gat.a + 2 Cnt.f + Cnt.a = 510 nm")
     assert row.pitch == 510
-    assert row.column_x(1) - row.column_x(0) == 255
+    assert row.half_pitch == 255
+
+
+def test_uncontacted_gap_at_poly_pitch(row):
+    subckt = netlist.read(CASES / "clocked_inverter.spice")
+    fingers = fold(subckt.devices, row)
+    order = orders(fingers)[0]
+    xs = column_offsets(order, row, fingers, set(subckt.ports))
+    print(f"clocked inverter columns at {xs}: gates {xs[3] - xs[1]} nm apart across the stack")
+    assert xs[1] - xs[0] == 255
+    assert xs[3] - xs[1] == 130 + 180
+    assert xs[4] - xs[3] == 255
+
+
+def test_contacted_gap_keeps_contact_pitch(row):
+    fingers = fold(netlist.read(CASES / "dnor_x1.spice").devices, row)
+    order = orders(fingers)[0]
+    xs = column_offsets(order, row, fingers, {"IN", "PRE", "DIS", "OUT", "VDD", "VSS"})
+    gates = xs[1::2]
+    print(f"dnor_x1 gate columns at {gates}, a contact in every gap")
+    assert {b - a for a, b in zip(gates, gates[1:])} == {510}
+
+
+def test_clocked_inverter_drawn(row, tmp_path):
+    (tmp_path / "netlist").mkdir()
+    shutil.copyfile(CASES / "clocked_inverter.spice", tmp_path / "netlist" / "clocked_inverter.spice")
+    cell = cli.build("clocked_inverter", Path("."), tmp_path)
+    space = smallest_space(tmp_path / "gds" / "clocked_inverter.gds")
+    print(f"clocked inverter is {cell.width} nm wide, smallest GatPoly space {space} nm")
+    assert space == 180
 
 
 def test_width_in_whole_sites(built):
@@ -162,3 +193,10 @@ def test_dual_rail_cell_routes(row, name):
     subckt = netlist.read(CASES / f"{name}.spice")
     print(f"{name} is drawn with every net routed")
     cli.synthesise(subckt, row)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: the router ends with clashes on nsddl_ph")
+def test_nsddl_ph_first_placement_routes(row):
+    subckt = netlist.read(CASES / "nsddl_ph.spice")
+    print(f"nsddl_ph: {len(subckt.devices)} devices, routing the first placement only")
+    cli.synthesise(subckt, row, placements=1)
