@@ -15,7 +15,7 @@ CELLS := dnor_x1 owddl_and2 wddl_or2
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells views check test signoff benchmark reset-timing clean
+.PHONY: all venv netlist cells views check test signoff benchmark phases reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -59,6 +59,10 @@ check: test signoff
 # Synthesiser run time, median of several builds
 benchmark: venv netlist
 	$(PYTHON) -m icduo.benchmark --runs 7 $(CELLS)
+
+# Phase figures of nsddl_ph on its schematic netlist at the CI corners, never run by CI
+phases: venv build/netlist/nsddl_ph.spice
+	$(PYTHON) -m icduo.measure.phases --netlist build/netlist/nsddl_ph.spice --dir build/phases
 
 # RESET_B recovery and removal of nsddl_ph, written to doc/nsddl_ph_reset.md and never run by CI
 reset-timing: venv build/netlist/nsddl_ph.spice

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the 13 findings of the design review of the icduo plan, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
+This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the two later reviews, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The poly spacing fault changes no shape. Every gate gap of the release 1 cells holds a contact, so no GatPoly space is as small as Gat.b and lowering the rule moves nothing.
      - high
      - The patch is to lower the parsed Gat_b in every use, and the fault enters with the first cell that has a gate gap without a contact in either row (expected to be nsddl_ph). dnor_x1 has a contact in every gate gap.
-     - The fault stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``, because neither owddl_and2 nor wddl_or2 has a gate gap without a contact in both rows. tests/test_measure.py measures the smallest GatPoly space of every built cell with klayout.db (195 nm for dnor_x1, 210 nm for owddl_and2 and 380 nm for wddl_or2 against Gat.b of 180 nm). tests/test_faults.py requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, and will take this patch when it exists.
-     - not built yet
+     - The synthesiser now draws a gap with no contact in either row at Gat.a + Gat.b, 0.31 um gate to gate (icduo.place). tests/test_synth.py checks that pitch on a clocked inverter case, and that the drawn case has a smallest GatPoly space of 180 nm, which is Gat.b. nsddl_ph has such gaps in its clocked stacks, but it is not drawn yet because the router ends with clashes on it, so the fault is not planted and stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``. None of dnor_x1, owddl_and2 and wddl_or2 has such a gap: tests/test_measure.py measures their smallest GatPoly space with klayout.db, and a build of the three cells with Gat_b lowered by 5 nm gave the same GDS on every layer. tests/test_faults.py requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, so the patch can only be planted with nsddl_ph.
+     - not built yet (needs the nsddl_ph layout)
    * - 4
      - Open items that signoff cannot judge have no place in the pending list. A row under a signoff key with nothing failing under it fails the run, and the locked list accepts new rows only with a ``tool:`` reason.
      - medium
@@ -89,24 +89,68 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The plan had PRE falling before DIS at the return to precharge. DIS falls first, through !CLK, and leaves PRE = 1 with DIS = 0 for one clock-to-output delay.
      - low
      - The text of the plan is corrected. The state is harmless because OUT is already 0.
-     - phase bench (glitch_pct)
-     - not built yet (the phase bench comes with nsddl_ph)
+     - benches/phases.sp measures glitch_pct, the highest DIS from each rising CLK edge that starts an evaluation to the following fall. On the nsddl_ph schematic netlist (``make phases``) it is 0.024% at tt and 0.021% at ss. benches/phase_delays.sp measures the return to precharge at tt: DIS falls 198.7 ps and PRE 253.5 ps after the rising CLK edge, so DIS falls first, as the plan says. Both runs are on the schematic, because nsddl_ph is not drawn yet, and the spec row ph_glitch stays in signoff/pending until signoff can judge the extracted cell.
+     - covered on the schematic only
 
 Cases from the second review of the plan
 ----------------------------------------
 
-Both cases follow from reading the plan. Nothing was simulated for them, and neither part is built yet. Each row gives the rule that the part must follow when it is built.
+Both cases follow from reading the plan. Nothing was simulated for them when they were found. Each row gives the rule that the part must follow and what now covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 45 15
+   :widths: 35 35 30
 
    * - Failing case
-     - Rule for the part when it is built
-     - Status
+     - Rule for the part
+     - Covered by
    * - nsddl_ph has no reset. In a block whose WDDL inputs come from outside (andor4), the divider can start in the opposite phase and never produce a result, and two dividers on one clock can settle in opposite phases. Every bench of the plan hides this because it sets the starting phase. The case holds for the plan, as read from its Phase generator and Block sections.
      - nsddl_ph gets an asynchronous reset pin that forces Q = 0, and andor4 brings that pin out. One run of the phase bench starts from Q = 1 and must align the phase with the reset pin alone.
-     - not built yet
+     - nsddl_ph has RESET_B, which forces the output of the NAND2 in each latch high, and its Verilog model clears Q asynchronously. benches/phases.sp starts one generator from Q = 1 and a second one from Q = 0 with its CLK 50 ps later on the same RESET_B, and counts reset_errors over 8 data cycles after the release: 0 at tt and ss on the schematic netlist. tests/test_phases.py runs the same deck with RESET_B held high and requires errors (it counts 8). The spec row ph_reset stays in signoff/pending until nsddl_ph is drawn, and andor4 is not built yet.
    * - The oWDDL size search minimises the NSD of the supply energy of owddl_and2 itself and keeps only the output inverters equal. It can therefore balance the branches by resizing input devices whose gate charge is drawn from the input sources and is not part of E_k. An AF pin 1 fF heavier than AT makes the driving cell draw 1.44 fJ more for A = 0 than for A = 1 at 1.2 V. The case holds for the plan, by reading.
      - The search keeps the input capacitance of each pair (AT and AF, BT and BF) equal. Both input pairs are measured on the extracted cell with the balance method, to the same 3% limit as the outputs.
-     - not built yet
+     - not built yet: the input rows owddl_and2_input_balance and wddl_or2_input_balance are in signoff/pending, and the search and the input pair measurement come with the oWDDL size search (issue 9).
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 14
+     - The input pair row is small-signal at the spacer, where the nmos gates are off. The charge that a driver pays for one rising input depends on the other input through Miller charge, so the input charge of a WDDL cell carries data that E_k does not see.
+     - high
+     - The energy study adds Ein_k, the charge that the input sources deliver, and the binding ratio rows and the oWDDL search use E_k + Ein_k. The small-signal input row stays as a guard.
+     - the energy bench and its cross-check of Ein_k against the input's gate capacitance, and the oWDDL search report
+     - not built yet (energy bench, issue 8, and the oWDDL search, issue 9)
+   * - 15
+     - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
+     - medium
+     - RESET_B is released at a falling CLK edge, the recovery and removal times are measured at tt and ss and stated, and the phase bench runs a second generator on the same RESET_B with 50 ps of skew.
+     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss on the schematic. ``make reset-timing`` bisects the release against a rising edge to 1 ps and gives a recovery of 27 ps and 36 ps and a removal of -26 ps and -35 ps at tt and ss on the schematic (doc/nsddl_ph_reset.md). tests/test_reset_timing.py runs the release 1 ps either side of the stated tt boundary. No extracted netlist exists yet.
+     - covered on the schematic only
+   * - 16
+     - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
+     - medium
+     - Each energy design and load case runs as its own ngspice process, and measured minutes replace the estimates as each part lands.
+     - .ci/run prints the minutes of each step
+     - not built yet for the energy bench (issue 8)
+   * - 17
+     - nsddl_and2 under the logic check with ``precharge = "!PRE"`` lets inputs rise while PRE = 1, but NSDDL inputs come from DNORs and only fall in evaluation, so the model gives a 1 that the DNOR cannot restore.
+     - medium
+     - dnor_x1 keeps the precharge key, and nsddl_and2 and nsddl_dff get their own vectors or a legal rule.
+     - signoff logic on nsddl_and2 and nsddl_dff
+     - not built yet (release 2)
+   * - 18
+     - A cross-check of the phase figures by the sum eval_ns + discharge_ns does not change when the two figures are exchanged.
+     - low
+     - Each figure is checked on its own against half a clock period corrected by CLK-to-PRE and CLK-to-DIS delays from separate runs.
+     - tests/test_phases.py runs benches/phase_delays.sp at tt and checks eval_ns against T/2 - d(CLK rise to PRE rise) + d(CLK fall to DIS rise) and discharge_ns against T/2 - d(CLK fall to DIS rise) + the earlier of d(CLK rise to DIS fall) and d(CLK rise to PRE fall), within 5 ps. The figures agree within 0.2 ps on the schematic. The test also requires a doubled figure, a swapped edge and the two figures exchanged each to fail the comparison.
+     - covered on the schematic only

@@ -3,7 +3,7 @@
 import bisect
 import heapq
 import itertools
-from collections import Counter, defaultdict
+from collections import Counter
 
 from .layout import Box, centred
 

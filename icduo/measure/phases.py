@@ -260,17 +260,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m icduo.measure.phases",
         description="Figures of a run of benches/phases.sp, read from run.log and phases.txt "
-                    "in its run folder. Run by signoff after the deck.")
+                    "in its run folder. Run by signoff after the deck, or with --netlist to "
+                    "simulate a netlist at the CI corners in folders under --dir.")
     parser.add_argument("--dir", help="run folder (SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help="simulate this nsddl_ph netlist first, at every CI corner")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise PhaseError("give --dir or run under signoff")
+
+        # Simulate each corner in a folder of its own
+        if options.netlist:
+            for corner in ngspice.corners(error=PhaseError):
+                run_folder = Path(folder) / corner.name
+                print(f"phases: {options.netlist} at {corner.name} in {run_folder}", file=sys.stderr, flush=True)
+                figures = simulate(options.netlist, corner, run_folder)
+                print(f"corner = {corner.name}")
+                print_figures(figures)
+            return 0
+
         print(f"phases: reading {folder}", file=sys.stderr, flush=True)
         figures = read_run(folder)
-    except PhaseError as error:
+    except (PhaseError, ngspice.NgspiceError) as error:
         print(f"phases failed: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

@@ -9,7 +9,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | Cell | Release | Function | Status |
 |---|---|---|---|
 | dnor_x1 | 1 | precharged NOR with a discharge input, OUT = !(PRE & (IN \| DIS)) | built |
-| nsddl_ph | 1 | phase generator, PRE and DIS from one clock | not built |
+| nsddl_ph | 1 | phase generator, PRE and DIS from one clock, with RESET_B | schematic and model, not drawn |
 | owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | built, first sizes |
 | wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | built |
 | dnor_x2 | 2 | dnor_x1 with twice the drive | not built |
@@ -19,7 +19,11 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
 | nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
 
-dnor_x1, owddl_and2 and wddl_or2 are built and in the library. Only the cells named in the Makefile's CELLS list are built by `make`. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.measure.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+dnor_x1, owddl_and2 and wddl_or2 are built and in the library. nsddl_ph has a schematic, a Verilog model and its benches, but the synthesiser cannot route it yet, so it is not drawn and not in the library. Only the cells named in the Makefile's CELLS list are drawn by `make`, and every schematic under cells/ is netlisted. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.measure.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+
+## Phase generator and reset
+
+Every NSDDL stage takes PRE and DIS from an nsddl_ph, which divides CLK by two: precharge for a whole period, then evaluation in the high half and discharge in the low half of the next one. While RESET_B is low, PRE = DIS = 0 and every dnor_x1 holds its precharged 1. Release RESET_B at a falling CLK edge, or at least 27 ps (tt) or 36 ps (ss) before a rising one. The first rising CLK edge after the release then starts an evaluation. A release closer to the rising edge can start the divider one period late. Tie the RESET_B of every nsddl_ph of a block together and bring it out as a pin. On its schematic netlist, at a 2 ns clock with 50 fF on PRE and DIS, the evaluation window is 0.925 ns at tt and 0.884 ns at ss and the discharge window 0.969 ns and 0.954 ns (`make phases`). cells/nsddl_ph/README.md gives the circuit, the timing and why it is not drawn yet.
 
 ## Setting up
 
@@ -51,6 +55,7 @@ make check
 | `make check` | runs the tests and the sign-off |
 | `make views` | copies build/lef/*.lef to lef/ |
 | `make benchmark` | times the synthesiser on every cell, seven builds each, and prints the median |
+| `make phases` | runs the phase bench of nsddl_ph on its schematic netlist at tt and ss and prints its figures (never run by CI) |
 | `make reset-timing` | measures the RESET_B recovery and removal of nsddl_ph at tt and ss and writes doc/nsddl_ph_reset.md (never run by CI) |
 | `make clean` | removes build/ |
 
@@ -84,7 +89,7 @@ The pending list is signoff/pending, one row per open item with its key and reas
 1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops.
 2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser places the true branch on the left and the false branch as its mirror image on the right, pairing MxT with MxF by name. A device without a twin stops the build with its name.
 3. Write the Verilog model cells/NAME/NAME.v.
-4. Run `make`. Every folder in cells/ is built. A cell that cannot be routed in GatPoly and Metal1 stops the build with an error that names the net.
+4. Add the cell to CELLS in the Makefile and run `make`. The synthesiser folds wide devices into fingers, places the channel-connected groups side by side, and tries up to 12 placements. On each it routes the nets in turn and rips up the nets that block one that fails. In a cell without mirrored branches it then negotiates for room between all nets. A cell that cannot be routed in GatPoly and Metal1 stops the build with an error that names a net. A series stack with no contact in either row is drawn at the poly pitch, 0.31 um gate to gate, and a gap with a contact at 0.51 um.
 5. Add the cell to [library] cells in signoff/icduo.toml with a [[cell]] entry that lists its ports, and delete its `brief:cell:NAME` row from signoff/pending.
 6. Run `make views` and commit lef/NAME.lef with the schematic and the model. CI never runs `make views`, and the sign-off's rebuilt check fails when a committed LEF differs from the one just built.
 
@@ -99,4 +104,4 @@ A fault is a deliberate bug that the sign-off must catch. Each one is a patch un
 | poly_spacing_below_rule | the parsed Gat_b lowered by one grid step in every use (not planted yet) | drc |
 | owddl_extra_metal1 | icduo.route grows the YT wiring of owddl_and2 into every free grid node it can reach | spec:owddl_and2_balance |
 
-poly_spacing_below_rule is not planted and is a row of signoff/pending. It needs a cell with a gate gap that has no contact in either row, and no cell of the library has one yet. tests/test_measure.py prints the smallest GatPoly space of every built cell, so you can see when a cell comes close to Gat.b.
+poly_spacing_below_rule is not planted and is a row of signoff/pending. It needs a drawn cell with a gate gap that has no contact in either row. The synthesiser draws such gaps at Gat.a + Gat.b (0.31 um gate to gate), and nsddl_ph has them in its clocked stacks, but nsddl_ph is not drawn yet and no cell of the library has one. tests/test_measure.py prints the smallest GatPoly space of every built cell, so you can see when a cell comes close to Gat.b.

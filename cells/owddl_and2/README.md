@@ -80,7 +80,7 @@ The first sizes do not meet the input rule. AT drives 1.48 um of gate width (0.6
 | `build/gds/owddl_and2.gds` | layout drawn by `icduo build owddl_and2` (not committed) |
 | `lef/owddl_and2.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
-The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF. `signoff run signoff/icduo.toml` measured an output mismatch of 0.153% at tt and 0.146% at ss with the balance bench (`python3 -m icduo.measure.balance owddl_and2` on the extracted netlist), against a limit of 3%.
+The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF. `signoff run signoff/icduo.toml` measured an output mismatch of 0.021% at tt and at ss with the balance bench (0.0208% and 0.0213%) (`python3 -m icduo.measure.balance owddl_and2` on the extracted netlist), against a limit of 3%.
 
 ## Limits
 

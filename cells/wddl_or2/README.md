@@ -72,7 +72,7 @@ The input pairs are not balanced at these widths. AT drives 1.39 um of gate widt
 | `build/gds/wddl_or2.gds` | layout drawn by `icduo build wddl_or2` (not committed) |
 | `lef/wddl_or2.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
-The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF. `signoff run signoff/icduo.toml` measured an output mismatch of 0.011% at tt and 0.009% at ss with the balance bench (`python3 -m icduo.measure.balance wddl_or2` on the extracted netlist), against a limit of 3%.
+The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF. `signoff run signoff/icduo.toml` measured an output mismatch of 0.049% at tt and at ss with the balance bench (0.0491% and 0.0486%) (`python3 -m icduo.measure.balance wddl_or2` on the extracted netlist), against a limit of 3%.
 
 ## Limits
 

@@ -1,0 +1,94 @@
+# nsddl_ph
+
+nsddl_ph is the phase generator of the NSDDL cells. It divides CLK by two and makes PRE and DIS for every dnor_x1 of a block from that one clock. A toggle flip-flop Q changes on each rising CLK edge, PRE is a buffered Q, and DIS is a buffered Q & !CLK. One data cycle is two CLK periods: precharge for a whole period while Q = 0, evaluation in the high half and discharge in the low half of the period with Q = 1. Every phase boundary is a CLK edge, so the evaluation window scales with the clock.
+
+The cell has a schematic, a Verilog model and its benches. Its layout is not drawn yet, because the synthesiser cannot yet route it in GatPoly and Metal1 (see Layout below), so it is not in the library that `make` builds and signoff judges.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | clock, twice the data rate |
+| RESET_B | input | asynchronous reset, active low, Q = 0 while it is low |
+| PRE | output | precharge phase for the DNOR cells, drives 50 fF |
+| DIS | output | discharge phase for the DNOR cells, drives 50 fF |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground |
+
+The ports are listed in the order of the subcircuit and of the schematic.
+
+## Phases
+
+| Phase | Q | CLK | PRE | DIS | dnor_x1 OUT |
+|---|---|---|---|---|---|
+| Reset | 0 | any | 0 | 0 | 1, precharged |
+| Precharge | 0 | a whole period | 0 | 0 | 1, precharged |
+| Evaluation | 1 | 1 | 1 | 0 | !IN |
+| Discharge | 1 | 0 | 1 | 1 | 0 |
+
+At the return to precharge DIS falls first, through !CLK, and PRE follows a few tens of picoseconds later. The DNOR then sees PRE = 1 with DIS = 0 for a moment, with OUT already at 0, which is harmless.
+
+## Reset
+
+While RESET_B is low, Q is held at 0 whatever CLK does, so PRE = DIS = 0 and every DNOR of the block holds its precharged 1. The first rising CLK edge after RESET_B rises starts an evaluation. You must release RESET_B at a falling CLK edge, or at least the recovery time before a rising edge for that edge to start the evaluation. A release closer to the rising edge than the recovery time can start the divider one period late, which puts it out of step with a data source reset at the same moment. Tie the RESET_B of every nsddl_ph of a block together and bring it out as a pin, so that all of them run in the same phase.
+
+| Corner | Recovery (ps) | Removal (ps) |
+|---|---|---|
+| tt (1.20 V, 27 C) | 27 | -26 |
+| ss (1.08 V, 125 C) | 36 | -35 |
+
+Recovery is the latest release before a rising CLK edge at which that edge still toggles. Removal is the earliest release, counted after the edge, at which the edge is surely not taken, so the negative figure means that a release 26 ps (tt) before the edge already misses it. The boundary between the two is about 1 ps wide. The figures come from `make reset-timing` on the schematic netlist, which writes doc/nsddl_ph_reset.md. They are not measured on an extracted netlist, because there is no layout yet. A release at a falling CLK edge keeps half a period from both.
+
+## Circuit
+
+The divider is a positive-edge master-slave flip-flop of clocked CMOS (C2MOS) stages with static storage, so the clock may stop in either level. Each latch has a clocked inverter that lets data in, a NAND2 with RESET_B, and a clocked inverter that feeds the NAND2 output back as a keeper. The slave's storage node q is Q, and the master samples q itself, so the flip-flop toggles with no extra inverter. C2MOS stages were chosen over transmission gates because they do not fight while the clock edges overlap and because their clocked devices are series stacks in both rows, which the layout can draw at the poly pitch.
+
+One clock inverter makes ckb from CLK. PRE is q through two inverters, the second sized for 50 fF. DIS is a NAND2 of PRE and ckb followed by an inverter sized for 50 fF. At the rising CLK edge that starts an evaluation, ckb falls one inverter delay after CLK, while q can only rise once ckb has opened the slave's pmos, and PRE then takes two more stages. !CLK therefore falls well before Q rises, and DIS does not pulse at the start of evaluation.
+
+The reset forces the output of both NAND2 gates high. With CLK high the slave's input stage then writes q = !m2 = 0, and with CLK low the slave's keeper writes q = !qb = 0, so Q = 0 in either clock level. RESET_B is released while CLK is low, so the master is open with m1 = !q = 1, and m2 falls to 0 as soon as RESET_B rises. The first rising edge then writes q = !m2 = 1.
+
+## Devices
+
+| Instances | Stage | Gates | W (um), nmos / pmos | Fingers |
+|---|---|---|---|---|
+| MCKN, MCKP | clock inverter | CLK | 0.42 / 0.64 | 1 |
+| MMIN1-2, MMIP1-2 | master input, open while CLK = 0 | ckb, q / CLK, q | 0.42 / 0.42 | 1 |
+| MMNN1-2, MMNP1-2 | master NAND2 | m1, RESET_B | 0.42 / 0.42 | 1 |
+| MMKN1-2, MMKP1-2 | master keeper, open while CLK = 1 | CLK, m2 / ckb, m2 | 0.30 / 0.30 | 1 |
+| MSIN1-2, MSIP1-2 | slave input, open while CLK = 1 | CLK, m2 / ckb, m2 | 0.60 / 0.60 | 1 |
+| MSNN1-2, MSNP1-2 | slave NAND2 | q, RESET_B | 0.42 / 0.42 | 1 |
+| MSKN1-2, MSKP1-2 | slave keeper, open while CLK = 0 | ckb, qb / CLK, qb | 0.30 / 0.30 | 1 |
+| MPBN, MPBP | PRE buffer, first stage | q | 0.42 / 0.64 | 1 |
+| MPDN, MPDP | PRE driver | pb | 0.80 / 2.40 | 2 / 3 |
+| MDNN1-2, MDNP1-2 | DIS NAND2 | PRE, ckb | 0.42 / 0.64 | 1 |
+| MDDN, MDDP | DIS driver | disb | 1.20 / 2.40 | 3 / 3 |
+
+All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The drivers are split into fingers of at most 0.8 um so that the row keeps a channel for wiring. The slave input stage is wider than the other stages because the rise of q sets the start of evaluation. The PRE driver's nmos is narrower than the DIS driver's, so that DIS falls before PRE at the return to precharge. No instance name ends in T or F, because every device is shared and none belongs to a rail.
+
+## Figures
+
+`make phases` runs benches/phases.sp on the schematic netlist at the two CI corners through `python3 -m icduo.measure.phases`. The bench has a 2 ns clock with 50 ps edges and 50 fF on PRE and on DIS. The figures below are from that command on the current schematic.
+
+| Figure | Limit | tt | ss |
+|---|---|---|---|
+| eval_ns, PRE high and DIS low | at least 0.8 | 0.9246 | 0.8844 |
+| discharge_ns, PRE and DIS high | at least 0.8 | 0.9692 | 0.9544 |
+| glitch_pct, highest DIS in evaluation | at most 10 | 0.024 | 0.021 |
+| reset_errors, cycles out of phase after the release | 0 | 0 | 0 |
+
+eval_ns and discharge_ns are the shortest over 8 data cycles. reset_errors counts those of the 8 data cycles after the release whose PRE or DIS is out of the phase that a data source reset at the same moment expects. The run starts one generator from Q = 1 and a second one on the same RESET_B from Q = 0 with its CLK 50 ps later, and releases RESET_B at a falling CLK edge, so both generators are shown to run in step. The same run with RESET_B held high counts 8 errors (tests/test_phases.py), which shows that the figure can fail.
+
+A second measurement checks eval_ns and discharge_ns at tt each on its own. benches/phase_delays.sp measures, in a separate run, CLK rise to PRE rise (304.7 ps), CLK fall to DIS rise (229.5 ps), CLK rise to DIS fall (198.7 ps) and CLK rise to PRE fall (253.5 ps). Half a period corrected by these delays gives eval_ns to within 0.2 ps and discharge_ns to within 0.01 ps. These delays are from the schematic netlist, not from layout.
+
+The spec rows ph_evaluation, ph_discharge, ph_glitch and ph_reset stay in signoff/pending, because signoff judges them on the extracted netlist and there is no layout.
+
+## Layout
+
+The synthesiser orders the 36 devices (42 fingers) into nine channel-connected groups placed side by side, with the gaps inside the clocked stacks drawn at the poly pitch (Gat.a + Gat.b = 0.31 um). Its first placement is 13.44 um wide, against 12.96 um for sg13g2_dfrbpq_1, which has no PRE and DIS drivers. The router connects every net of that placement but ends with clashes between CLK, ckb, m1, m2, q and qb around the master and slave stacks, where the misaligned clock gates of the C2MOS stages need their own gate contacts beside gates 0.31 um away. Trial runs of earlier versions of the router on placements with one or two empty slots between the groups (15.4 um and 19.2 um wide) also ended with clashes. They are not kept as tests. The miss is the case tests/test_synth.py::test_nsddl_ph_first_placement_routes, listed in signoff/pending.
+
+## Views
+
+| File | Contents |
+|---|---|
+| `nsddl_ph.sch` | xschem schematic |
+| `nsddl_ph.v` | Verilog model with the asynchronous reset, without delays |
