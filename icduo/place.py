@@ -15,14 +15,6 @@ class Placement:
     terminals: dict = field(default_factory=lambda: defaultdict(list))
     gates: dict = field(default_factory=lambda: defaultdict(list))
 
-    @property
-    def columns(self):
-        return len(self.xs) - 1
-
-    @property
-    def origin(self):
-        return self.xs[0]
-
     def column_x(self, index):
         return self.xs[index]
 

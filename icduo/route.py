@@ -555,10 +555,10 @@ class Router:
         self.cache.clear()
         nets = [net for net in nets if net not in SUPPLY_NETS]
         crossing = NEGOTIATION_START
-        todo = list(nets)
+        reroute = list(nets)
         fewest, stalled = None, 0
         for _ in range(rounds):
-            for net in todo:
+            for net in reroute:
                 self.rip({net})
                 try:
                     self.route_net(net, soft=crossing)
@@ -587,7 +587,7 @@ class Router:
                            max(min(a.box.y1, b.box.y1), max(a.box.y0, b.box.y0) + 1))
                 for layer in (METAL, POLY):
                     self.history.update(self.nodes_under(layer, near.grown(self.row.metal_space)))
-            todo = [net for net in nets if net in nets_in]
+            reroute = [net for net in nets if net in nets_in]
             crossing *= NEGOTIATION_GROWTH
         worst = sorted({a.net for a, _ in self.clashes()} | {b.net for _, b in self.clashes()})
         raise RouteError(worst[0] if worst else "?", f" still shares room with {' '.join(worst[1:])} "
