@@ -4,6 +4,8 @@ import itertools
 from collections import Counter
 from dataclasses import dataclass
 
+from .template import SUPPLY_NETS
+
 
 @dataclass(frozen=True)
 class Placed:
@@ -112,7 +114,7 @@ class Side:
         for kind in ("nmos", "pmos"):
             slots = dict(self.slots(kind))
             before, after = slots.get(self.gap - 1), slots.get(self.gap + 1)
-            if before and after and before.right == after.left and before.right not in ("VDD", "VSS"):
+            if before and after and before.right == after.left and before.right not in SUPPLY_NETS:
                 split += 1
         return split
 
@@ -136,7 +138,7 @@ class Side:
         for kind in ("nmos", "pmos"):
             slots = dict(self.slots(kind))
             before, after = slots.get(slot), slots.get(slot + 1)
-            if before is None or after is None or before.right != after.left or before.right in ("VDD", "VSS"):
+            if before is None or after is None or before.right != after.left or before.right in SUPPLY_NETS:
                 return False
             chain = self.nmos if kind == "nmos" else self.pmos
             uses = sum((i.left == before.right) + (i.right == before.right) for i in chain.items)
@@ -250,8 +252,6 @@ def orders(fingers, limit=40):
         raise OrderError(f"cannot pair devices column for column: no order of {names} has a mirrored twin")
     return found[:limit]
 
-
-SUPPLY_NETS = ("VDD", "VSS")
 
 # Candidate local orders kept per group, and partial rows kept while groups are strung together
 GROUP_VARIANTS = 3

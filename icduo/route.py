@@ -6,6 +6,7 @@ import itertools
 from collections import Counter
 
 from .layout import Box, centred
+from .template import SUPPLY_NETS
 
 METAL = "Metal1"
 POLY = "GatPoly"
@@ -29,8 +30,6 @@ NEGOTIATION_START = 20.0
 NEGOTIATION_GROWTH = 1.5
 NEGOTIATION_ROUNDS = 40
 NEGOTIATION_PATIENCE = 10
-
-SUPPLY_NETS = ("VDD", "VSS")
 
 # Pin pads on a gate contact, in order of preference
 PIN_PADS = ("tall", "wide")

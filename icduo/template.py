@@ -18,6 +18,9 @@ PSD_TAP_HALF = 180
 PSD_P_BOTTOM = 1760
 PSD_P_TOP = 3600
 
+# Supply nets of the rails
+SUPPLY_NETS = ("VDD", "VSS")
+
 # Router grid step across the row; it divides the row height
 ROUTE_STEP_Y = 60
 
