@@ -86,6 +86,17 @@ The spec rows ph_evaluation, ph_discharge, ph_glitch and ph_reset stay in signof
 
 The synthesiser orders the 36 devices (42 fingers) into nine channel-connected groups placed side by side, with the gaps inside the clocked stacks drawn at the poly pitch (Gat.a + Gat.b = 0.31 um). Its first placement is 13.44 um wide, against 12.96 um for sg13g2_dfrbpq_1, which has no PRE and DIS drivers. The router connects every net of that placement but ends with clashes between CLK, ckb, m1, m2, q and qb around the master and slave stacks, where the misaligned clock gates of the C2MOS stages need their own gate contacts beside gates 0.31 um away. Trial runs of earlier versions of the router on placements with one or two empty slots between the groups (15.4 um and 19.2 um wide) also ended with clashes. They are not kept as tests. The miss is the case tests/test_synth.py::test_nsddl_ph_first_placement_routes, listed in signoff/pending.
 
+Later trials were run with scripts outside the repository, on the synthesiser as committed unless said, and none was kept:
+
+| Trial | Result |
+|---|---|
+| Placements written in signal-flow order (clock inverter, master, master NAND2, slave, slave NAND2, PRE and DIS drivers), 13.4 to 17.8 um wide, with and without empty slots between stages, and with the clocked devices of each C2MOS stack moved next to the supply | negotiation ended with 153 to 381 clashes |
+| A positive-edge flip-flop of six NAND gates with RESET_B on three of them and the same drivers (44 devices), which needs no ckb inside the flip-flop | the first automatic placement ended with clashes after 305 s |
+| The master latch and clock inverter alone (14 devices) | failed before, routed in 30 to 44 s with both changes below |
+| The whole cell with both changes below, routed one stretch at a time with the nets crossing empty columns between stretches | failed in the first stretch |
+
+The two changes were to try every order of each small group, so that no inner node of a series stack is cut in two (the present search stops after 96 orders and can miss such an order), and to keep a gate column that carries a different net in each row a contacted pitch from its neighbours, so that each part can have its own contact pad. The second change removes the gaps at the poly pitch from nsddl_ph, which the poly spacing fault needs, so neither change was kept. At a cut between the latches five or six nets must cross, and the channel between the diffusion rows has room for about four Metal1 tracks there.
+
 ## Views
 
 | File | Contents |
