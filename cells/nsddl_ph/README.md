@@ -93,7 +93,8 @@ Later trials were run with scripts outside the repository, on the synthesiser as
 | Placements written in signal-flow order (clock inverter, master, master NAND2, slave, slave NAND2, PRE and DIS drivers), 13.4 to 17.8 um wide, with and without empty slots between stages, and with the clocked devices of each C2MOS stack moved next to the supply | negotiation ended with 153 to 381 clashes |
 | A positive-edge flip-flop of six NAND gates with RESET_B on three of them and the same drivers (44 devices), which needs no ckb inside the flip-flop | the first automatic placement ended with clashes after 305 s |
 | The master latch and clock inverter alone (14 devices) | failed before, routed in 30 to 44 s with both changes below |
-| The whole cell with both changes below, routed one stretch at a time with the nets crossing empty columns between stretches | failed in the first stretch |
+| The whole cell with both changes below | failed on its first two automatic placements |
+| The same, routed one stretch at a time with the nets crossing empty columns between stretches | failed in the first stretch of seven hand placements and in the third of the automatic one |
 
 The two changes were to try every order of each small group, so that no inner node of a series stack is cut in two (the present search stops after 96 orders and can miss such an order), and to keep a gate column that carries a different net in each row a contacted pitch from its neighbours, so that each part can have its own contact pad. The second change removes the gaps at the poly pitch from nsddl_ph, which the poly spacing fault needs, so neither change was kept. At a cut between the latches five or six nets must cross, and the channel between the diffusion rows has room for about four Metal1 tracks there.
 
