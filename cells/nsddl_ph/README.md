@@ -97,9 +97,10 @@ Later trials were run with scripts outside the repository, on the synthesiser as
 | The same, routed one stretch at a time with the nets crossing empty columns between stretches | failed in the first stretch of seven hand placements and in the third of the automatic one |
 | The same, with crossings allowed in GatPoly as well, on 72 random orders and orientations of the latch blocks, with one clock inverter or one per latch | none routed |
 | The same with cuts three slots wide and crossings at any height, on four hand placements, two automatic placements and the six-NAND flip-flop | each failed in a stretch that holds a latch |
-| Stretches with a final pass that routes the last clashing nets again in every order, with all flip-flop devices at 0.30 um, or with Metal1 steps across the row and GatPoly steps along it costing three times more | every placement tried failed |
+| Stretches with a final pass that routes the last clashing nets again in every order, or with all flip-flop devices at 0.30 um | every placement tried failed |
+| Metal1 steps across the row and GatPoly steps along it costing three times more | failed with stretches on four placements and for the master latch alone; a run on the whole cell without stretches was stopped before it ended |
 
-The two changes were to try every order of each small group, so that no inner node of a series stack is cut in two (the present search stops after 96 orders and can miss such an order), and to keep a gate column that carries a different net in each row a contacted pitch from its neighbours, so that each part can have its own contact pad. The second change removes the gaps at the poly pitch from nsddl_ph, which the poly spacing fault needs, so neither change was kept. At a cut between the latches five or six nets must cross, and the channel between the diffusion rows has room for about four Metal1 tracks there. Besides, every stage output whose nmos and pmos diffusion are joined in Metal1 closes the channel to the Metal1 nets that pass it. Such a net must change to GatPoly there, and the full-height gates 0.255 um on each side of a contact column leave no room for that unless one of them ends short of the channel.
+The two changes were to try every order of each small group, so that no inner node of a series stack is cut in two (the present search stops after 96 orders and can miss such an order), and to keep a gate column that carries a different net in each row a contacted pitch from its neighbours, so that each part can have its own contact pad. The second change removes the gaps at the poly pitch from nsddl_ph, which the poly spacing fault needs, so neither change was kept. The following is worked out from the row's dimensions, not isolated by a run. At a cut between the latches five or six nets must cross, and the channel between the diffusion rows has room for about four Metal1 tracks there. Every stage output whose nmos and pmos diffusion are joined in Metal1 closes the channel to the Metal1 nets that pass it. Such a net must change to GatPoly there, and the full-height gates 0.255 um on each side of a contact column leave no room for that unless one of them ends short of the channel.
 
 ## Views
 
