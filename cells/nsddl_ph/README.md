@@ -102,6 +102,32 @@ Later trials were run with scripts outside the repository, on the synthesiser as
 
 The two changes were to try every order of each small group, so that no inner node of a series stack is cut in two (the present search stops after 96 orders and can miss such an order), and to keep a gate column that carries a different net in each row a contacted pitch from its neighbours, so that each part can have its own contact pad. The second change removes the gaps at the poly pitch from nsddl_ph, which the poly spacing fault needs, so neither change was kept. The following is worked out from the row's dimensions, not isolated by a run. At a cut between the latches five or six nets must cross, and the channel between the diffusion rows has room for about four Metal1 tracks there. Every stage output whose nmos and pmos diffusion are joined in Metal1 closes the channel to the Metal1 nets that pass it. Such a net must change to GatPoly there, and the full-height gates 0.255 um on each side of a contact column leave no room for that unless one of them ends short of the channel.
 
+### Trials with an exact routing model
+
+A further set of trials, again with scripts outside the repository, asked whether any placement in the synthesiser's row style can be routed at all, rather than whether the maze router finds the route. None was kept.
+
+| Trial | Result |
+|---|---|
+| The schematic with the clocked device of each C2MOS stack next to the supply, so that a clock gate's contact pad can lean over the supply column | simulated on the schematic netlist with `python3 -m icduo.measure.phases`: eval_ns 0.9202 (tt) and 0.8761 (ss), discharge_ns 0.9742 and 0.9629, glitch_pct 0.022 and 0.019, reset_errors 0 at both corners |
+| Keepers replaced by always-on inverters of two 0.15 um devices in series | fails at tt in the same bench (reset_errors 16, eval_ns 0); the synthesiser also refuses fingers narrower than 0.30 um, which a contact needs |
+| The router's pad rule widened to accept a gate contact pad that spans the gate's whole width off centre (the committed rule accepts a pad only if it lies within the width or the height of the shape it touches, so it refuses every off-centre pad) | the first two automatic placements still failed, after 357 s (schematic as committed) and 428 s (clock next to the supply) |
+| The same with the clock next to the supply, on a hand placement with the data gates joined through the channel in GatPoly, CLK on a GatPoly track under the nmos row, and Metal1 kept to two tracks in the middle of the channel | 149 to 185 clashes after negotiation |
+| The same on 28 block orders and orientations ranked by channel density | none routed |
+
+The model behind the remaining trials is a coarse grid over a given placement: every column of the placement and points 85 nm either side of each gate column, and fixed heights (a GatPoly track at 0.30 um under the nmos row, a Metal1 track at 0.54 um, and eight heights from 1.38 to 2.64 um in the channel). Each wire piece and gate contact on that grid is drawn at the rule widths, checked against the placed shapes with the synthesiser's own spacing tests, and checked against every other piece with the spacing rules. Each net must connect its terminals, written as a flow, and the CP-SAT solver of OR-Tools 9.15 decides whether any assignment exists. On wddl_or2 it found one in 4 s, and the kit's run_drc.py (with --disable_extra_rules) reported only the metal density rules on that layout, which a lone cell cannot meet. On the master latch with its clock inverter and NAND2 (14 devices, 4.8 um) it found one in 35 s.
+
+| Whole-cell placement given to the model | Result |
+|---|---|
+| Clocked devices next to the supply: one hand placement (13.44 um) and 15 block orders (13.4 to 14.9 um) | no routing exists, proven in 50 to 145 s each |
+| Schematic as committed, with the two C2MOS stages of each latch interleaved so that every clock gate column carries one net in both rows | no routing exists |
+| One clock inverter per latch (38 devices), the slave laid out as a copy of the master, in the four orientations of the two latches (15.36 um), with empty slots between the latches (16.3 um) and between all stages (17.3 um, three orientations) | no routing exists in any of the 8 |
+| The four orientations with every pmos of 0.64 um or narrower lowered by 0.25 um, which frees a Metal1 track under the VDD rail | no routing exists in any of the 4 |
+| Clocked devices next to the supply, the pmos clock gate one slot before the nmos one with diffusion drawn across the empty slot, one clock inverter per latch (16.32 um) | no routing exists |
+| The last and one of the four orientations above, with Metal1 also allowed along the middle of both diffusion rows | no routing exists |
+| The flip-flop alone, without the PRE and DIS drivers (clock inverter and both latches, 26 devices, 8.16 um), on the synthesiser's first six automatic placements | no routing exists in any of the 6 |
+
+The earlier runs kept each net within 1.5 um beyond its terminals. Thirteen runs had no such window (four of the earlier ones repeated, and the last three rows), and all were infeasible. The proofs hold for the model, not for every layout: the model draws wires only at its fixed heights and columns. The conclusion drawn from them is that the row style the synthesiser draws, one gate column per slot shared by both rows with the diffusion rows at fixed heights, leaves too little room for this flip-flop. sg13g2_dfrbpq_1, viewed as a picture of the kit's GDS, places its diffusion at several heights and runs GatPoly across above and below the rows. A drawn nsddl_ph needs such shapes in the synthesiser, or a circuit with fewer nets between the latches.
+
 ## Views
 
 | File | Contents |
