@@ -125,8 +125,10 @@ The model behind the remaining trials is a coarse grid over a given placement: e
 | Clocked devices next to the supply, the pmos clock gate one slot before the nmos one with diffusion drawn across the empty slot, one clock inverter per latch (16.32 um) | no routing exists |
 | The last and one of the four orientations above, with Metal1 also allowed along the middle of both diffusion rows | no routing exists |
 | The flip-flop alone, without the PRE and DIS drivers (clock inverter and both latches, 26 devices, 8.16 um), on the synthesiser's first six automatic placements | no routing exists in any of the 6 |
+| The six-NAND flip-flop alone (32 devices, 10.56 um), on the first three automatic placements | no routing exists in any of the 3 |
+| The flip-flop alone on its first automatic placement, with every column of the router's 85 nm grid and heights every 0.12 um from 1.32 to 2.64 um | no routing exists, proven in 459 s |
 
-The earlier runs kept each net within 1.5 um beyond its terminals. Thirteen runs had no such window (four of the earlier ones repeated, and the last three rows), and all were infeasible. The proofs hold for the model, not for every layout: the model draws wires only at its fixed heights and columns. The conclusion drawn from them is that the row style the synthesiser draws, one gate column per slot shared by both rows with the diffusion rows at fixed heights, leaves too little room for this flip-flop. sg13g2_dfrbpq_1, viewed as a picture of the kit's GDS, places its diffusion at several heights and runs GatPoly across above and below the rows. A drawn nsddl_ph needs such shapes in the synthesiser, or a circuit with fewer nets between the latches.
+The earlier runs kept each net within 1.5 um beyond its terminals. Seventeen runs had no such window (four of the earlier ones repeated, and the last five rows), and all were infeasible. The proofs hold for the model, not for every layout: the model draws wires only at its fixed heights and columns, although the last row, on a grid close to the router's own, gave the same answer for that placement. The conclusion drawn from them is that the row style the synthesiser draws, one gate column per slot shared by both rows with the diffusion rows at fixed heights, leaves too little room for this flip-flop. sg13g2_dfrbpq_1, viewed as a picture of the kit's GDS, places its diffusion islands at several heights and runs GatPoly sideways between them and under the nmos devices. A drawn nsddl_ph needs such shapes in the synthesiser, or a circuit with fewer nets between the latches.
 
 ## Views
 
