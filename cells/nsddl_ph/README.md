@@ -116,7 +116,7 @@ A further set of trials, again with scripts outside the repository, asked whethe
 
 The model behind the remaining trials is a coarse grid over a given placement: every column of the placement and points 85 nm either side of each gate column, and fixed heights (a GatPoly track at 0.30 um under the nmos row, a Metal1 track at 0.54 um, and eight heights from 1.38 to 2.64 um in the channel). Each wire piece and gate contact on that grid is drawn at the rule widths, checked against the placed shapes with the synthesiser's own spacing tests, and checked against every other piece with the spacing rules. Each net must connect its terminals, written as a flow, and the CP-SAT solver of OR-Tools 9.15 decides whether any assignment exists. On wddl_or2 it found one in 4 s, and the kit's run_drc.py (with --disable_extra_rules) reported only the metal density rules on that layout, which a lone cell cannot meet. On the master latch with its clock inverter and NAND2 (14 devices, 4.8 um) it found one in 35 s.
 
-| Whole-cell placement given to the model | Result |
+| Placement given to the model | Result |
 |---|---|
 | Clocked devices next to the supply: one hand placement (13.44 um) and 15 block orders (13.4 to 14.9 um) | no routing exists, proven in 50 to 145 s each |
 | Schematic as committed, with the two C2MOS stages of each latch interleaved so that every clock gate column carries one net in both rows | no routing exists |
