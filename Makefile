@@ -15,7 +15,7 @@ CELLS := dnor_x1 owddl_and2 wddl_or2
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells views check test signoff benchmark phases reset-timing clean
+.PHONY: all venv netlist cells views check test signoff benchmark phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -60,13 +60,21 @@ check: test signoff
 benchmark: venv netlist
 	$(PYTHON) -m icduo.benchmark --runs 7 $(CELLS)
 
-# Phase figures of nsddl_ph on its schematic netlist at the CI corners, never run by CI
+# nsddl_ph netlist of the three targets below, such as build/extracted/nsddl_ph.spice
+NETLIST ?=
+
+# Phase figures of nsddl_ph at the CI corners, on its schematic netlist unless NETLIST is given, never run by CI
 phases: venv build/netlist/nsddl_ph.spice
-	$(PYTHON) -m icduo.measure.phases --netlist build/netlist/nsddl_ph.spice --dir build/phases
+	$(PYTHON) -m icduo.measure.phases --netlist $(or $(NETLIST),build/netlist/nsddl_ph.spice) --dir build/phases
+
+# Phase figures at tt against the clock to output delays, never run by CI
+phase-delays: venv build/netlist/nsddl_ph.spice
+	$(PYTHON) -m icduo.measure.phase_delays --netlist $(or $(NETLIST),build/netlist/nsddl_ph.spice) --dir build/phase_delays
 
 # RESET_B recovery and removal of nsddl_ph, written to doc/nsddl_ph_reset.md and never run by CI
+# Without NETLIST it takes the extracted netlist if one is built, else the schematic one.
 reset-timing: venv build/netlist/nsddl_ph.spice
-	$(PYTHON) -m icduo.measure.reset_timing
+	$(PYTHON) -m icduo.measure.reset_timing $(if $(NETLIST),--netlist $(NETLIST))
 
 clean:
 	rm -rf build

@@ -10,13 +10,18 @@ from .fold import FoldError, fold
 from .layout import Cell, Label, finish, net_metal, write_gds
 from .order import OrderError, orders
 from .place import cell_width, place
-from .route import RouteError, Router
+from .route import Budget, RouteError, Router
 from .template import ROW_HEIGHT, Row
 
 SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
-# Placement candidates tried per cell
+# Placement candidates and effort per placement, first in GatPoly and Metal1, then with Metal2
+TWO_LAYERS = Budget()
+THREE_LAYERS = Budget()
 ORDER_LIMIT = 12
+
+# A net whose terminals lie further apart than this is routed first and mostly in Metal2
+TRUNK_SPAN = 3000
 
 
 class BuildError(Exception):
@@ -61,49 +66,84 @@ def first_order(nets, terminals):
     return [n for n in SUPPLIES if n in nets] + signals
 
 
-def synthesise(subckt, row, placements=ORDER_LIMIT):
-    """Draw the cell on the first of its candidate placements that routes"""
+def attempt(subckt, order, row, fingers, nets, metal2, budget):
+    """Route one placement, returning the cell, or raise the router's error"""
+    ports = set(subckt.ports)
+    cell = Cell(subckt.name, cell_width(order, row, fingers, ports), ROW_HEIGHT, list(subckt.ports))
+    template.draw(cell, row)
+    placement = place(cell, order, row, fingers, ports)
+    terminals = placement.terminals
+    for supply in SUPPLIES:
+        terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
+    pins = ports - set(SUPPLIES)
+    axis = placement.centre if order.mirrored else None
+    trunks = trunk_nets(nets, terminals) if metal2 else []
+    router = Router(cell, row, terminals, placement.gates, pins, placement.xs, axis, metal2=metal2, budget=budget,
+                    trunks=trunks)
+    ordered = first_order(nets, terminals)
+    router.route([n for n in ordered if n in SUPPLIES] + trunks + [n for n in ordered if n not in SUPPLIES
+                                                                   and n not in trunks])
+    return cell
+
+
+def trunk_nets(nets, terminals):
+    """Signal nets whose terminals span more than TRUNK_SPAN, widest first"""
+    spans = {}
+    for net in nets:
+        boxes = [box for _, box in terminals.get(net, [])]
+        if net not in SUPPLIES and boxes:
+            spans[net] = max(b.x1 for b in boxes) - min(b.x0 for b in boxes)
+    return sorted((n for n in spans if spans[n] > TRUNK_SPAN), key=lambda n: (-spans[n], n))
+
+
+def synthesise(subckt, row, placements=ORDER_LIMIT, layers=(2, 3)):
+    """Draw the cell on the first of its candidate placements that routes
+
+    Every placement is tried in GatPoly and Metal1 before any is tried with Metal2, so a cell
+    that routes in two layers never gains Metal2.
+    """
     check_bulks(subckt)
     fingers = fold(subckt.devices, row)
     ports = set(subckt.ports)
     nets = sorted({f.gate for f in fingers} | {f.drain for f in fingers} | {f.source for f in fingers} | ports)
-    failure = None
-
-    for order in orders(fingers, placements):
-        cell = Cell(subckt.name, cell_width(order, row, fingers, ports), ROW_HEIGHT, list(subckt.ports))
-        template.draw(cell, row)
-        placement = place(cell, order, row, fingers, ports)
-        terminals = placement.terminals
-        for supply in SUPPLIES:
-            terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
-        pins = ports - set(SUPPLIES)
-        axis = placement.centre if order.mirrored else None
-        router = Router(cell, row, terminals, placement.gates, pins, placement.xs, axis)
-        try:
-            router.route(first_order(nets, terminals))
-            return cell
-        except RouteError as error:
-            failure = error
-    raise BuildError(f"{subckt.name}: {failure}")
+    candidates = orders(fingers, placements)
+    failures = []
+    for count in layers:
+        budget = TWO_LAYERS if count == 2 else THREE_LAYERS
+        failure = None
+        for order in candidates:
+            try:
+                return attempt(subckt, order, row, fingers, nets, count == 3, budget)
+            except RouteError as error:
+                failure = error
+        failures.append(f"{failure}")
+    raise BuildError(f"{subckt.name}: no placement of {len(candidates)} routes; " + "; ".join(
+        f"last in {count} layers: {text}" for count, text in zip(layers, failures)))
 
 
 def build(name, root, out):
     row = Row(rules.load())
     subckt = netlist.read(out / "netlist" / f"{name}.spice", name)
     cell = synthesise(subckt, row)
-    regions = finish(cell, {"Metal1": row.metal_space, "GatPoly": row.poly_space})
+    regions = finish(cell, {"Metal1": row.metal_space, "GatPoly": row.poly_space, "Metal2": row.metal2_space})
 
-    # Metal1 area rule on every piece
-    for polygon in regions["Metal1"].each():
-        if polygon.area() < row.metal_area:
-            raise BuildError(f"{name}: Metal1 piece at {polygon.bbox()} has {polygon.area() / 1e6:.4f} um2, below M1.d")
+    # Area rules on every piece
+    for layer, least, rule in (("Metal1", row.metal_area, "M1.d"), ("Metal2", row.metal2_area, "M2.d")):
+        for polygon in regions[layer].each():
+            if polygon.area() < least:
+                raise BuildError(f"{name}: {layer} piece at {polygon.bbox()} has {polygon.area() / 1e6:.4f} um2, "
+                                 f"below {rule}")
 
-    # Pins, labels and obstructions
+    # Pins, labels and obstructions; a port's Metal1 near Metal2 is left out of its pin
     pins = {}
+    metal2 = regions["Metal2"]
+    blocked = metal2.sized(row.pin_clearance)
     for port in subckt.ports:
         metal = net_metal(cell, regions, port)
+        if port not in SUPPLIES and not (metal & blocked).is_empty():
+            metal = (metal - blocked).sized(-row.metal_width // 2 + 1).sized(row.metal_width // 2 - 1) & metal
         if metal.is_empty():
-            raise BuildError(f"{name}: port {port} has no Metal1")
+            raise BuildError(f"{name}: port {port} has no Metal1 clear of Metal2")
         pins[port] = metal
         if port in SUPPLIES:
             y = 0 if port == "VSS" else ROW_HEIGHT
@@ -111,7 +151,8 @@ def build(name, root, out):
         else:
             box = max(lef.rects(metal), key=lambda b: (b.area(), -b.left))
             cell.labels.append(Label(port, box.center().x, box.center().y))
-    obstructions = regions["Metal1"] - sum((pins[p] for p in pins), type(regions["Metal1"])())
+    covered = sum((pins[p] for p in pins), type(regions["Metal1"])())
+    obstructions = {"Metal1": regions["Metal1"] - covered, "Metal2": metal2}
 
     write_gds(cell, regions, pins, out / "gds" / f"{name}.gds")
     lef.write(cell, pins, directions(subckt), obstructions, out / "lef" / f"{name}.lef")

@@ -38,6 +38,12 @@ def fold(devices, row):
     """
     fingers = []
     for device in devices:
+        # Refuse a gate length the row does not draw
+        length = round(device.l * 1000)
+        if length != row.gate_length:
+            raise FoldError(f"{device.name}: l = {device.l:g} um, but the row draws gates at "
+                            f"Gat.a = {row.gate_length / 1000:g} um only")
+
         total = round(device.w * 1000)
         count = device.ng * device.m
         limit = row.max_width[device.kind]

@@ -13,6 +13,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
@@ -99,7 +101,7 @@ class Cell:
 
 def finish(cell, space):
     """Merged shapes of every layer, with same-net gaps under the spacing rule filled"""
-    closed = ("Metal1", "GatPoly")
+    closed = ("Metal1", "GatPoly", "Metal2")
     regions = {}
     for layer in LAYERS:
         if layer in ("Metal1.pin", "Metal1.text"):

@@ -17,7 +17,7 @@ def rects(region):
     for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_simple).each():
         box = polygon.bbox()
         if polygon.area() != box.area():
-            raise ValueError(f"Metal1 shape {polygon} is not Manhattan")
+            raise ValueError(f"shape {polygon} is not Manhattan")
         boxes.append(box)
     return sorted(boxes, key=lambda b: (b.left, b.bottom, b.right, b.top))
 
@@ -47,10 +47,13 @@ def write(cell, pins, directions, obstructions, path):
         lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(pins[net])]
         lines += ["    END", f"  END {net}"]
 
-    # Metal1 of inner nets
-    if not obstructions.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(obstructions)]
+    # Metal of inner nets, and every Metal2 shape
+    layers = [(layer, region) for layer, region in obstructions.items() if not region.is_empty()]
+    if layers:
+        lines.append("  OBS")
+        for layer, region in layers:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rects(region)]
         lines.append("  END")
 
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]

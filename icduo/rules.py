@@ -20,6 +20,8 @@ NEEDED = (
     "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr",
     "pSD_a", "pSD_b", "pSD_c", "pSD_d", "pSD_i", "pSD_j",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Mn_e", "Mn_e_w",
+    "V1_a", "V1_b", "V1_c", "V1_c1", "Vn_c1",
 )
 
 DECK_FOLDER = Path("libs.tech/klayout/tech/drc/rule_decks")

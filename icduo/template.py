@@ -53,6 +53,28 @@ class Row:
         self.metal_area = r.dbu_up(r["M1_d"]) * 1000
         self.poly_area = r.dbu_up(r["Gat_e"]) * 1000
         self.active_space = r.dbu_up(r["Act_b"])
+
+        # Metal2 and Via1
+        self.metal2_width = r.dbu_up(r["Mn_a"])
+        self.metal2_space = r.dbu_up(r["Mn_b"])
+        self.metal2_wide_space = r.dbu_up(r["Mn_e"])
+        self.metal2_wide_width = r.dbu(r["Mn_e_w"])
+        self.metal2_edge = self.up(self.metal2_space / 2)
+        self.metal2_area = r.dbu_up(r["Mn_d"]) * 1000
+        self.via1 = r.dbu(r["V1_a"])
+        self.via1_space = r.dbu_up(r["V1_b"])
+
+        # Via1 pads, long along y; the Metal1 pad meets M1.d on its own, because it often joins
+        # only a gate contact. The tables name the Metal2 endcap over a via only as Vn_c1, which
+        # equals M2.c1.
+        width = self.via1 + 2 * r.dbu_up(r["V1_c"])
+        height = max(self.via1 + 2 * r.dbu_up(r["V1_c1"]), self.up(self.metal_area / width))
+        self.via1_metal1 = (width, height)
+        width = max(self.metal2_width, self.via1 + 2 * r.dbu_up(r["Mn_c"]))
+        self.via1_metal2 = (width, self.via1 + 2 * r.dbu_up(r["Vn_c1"]))
+
+        # A Via1 placed on a Metal1 pin keeps Mn_b from every other Metal2
+        self.pin_clearance = self.metal2_space + self.up(max(0, self.metal2_width - self.metal_width) / 2)
         self.source_extension = r.dbu_up(r["Act_c"])
 
         # Contacted gate pitch: a gate, a contact and the two gaps between them
@@ -63,6 +85,12 @@ class Row:
         # First contact column far enough in for Act.b across abutted cells
         self.first_column = self.up(self.active_space / 2 + self.active_cont + self.cont / 2)
         self.first_column = max(self.first_column, self.half_pitch)
+
+        # Widen the pmos pSD past the cell edge until it encloses a finger at the edge by pSD.c.
+        # The 70 nm of sg13g2_inv_1 falls short there. The extra width lies inside the pSD that
+        # every kit cell and every icduo cell draws along its own edge, so abutment merges it.
+        edge_diffusion = self.first_column - self.cont // 2 - self.active_cont
+        self.psd_overhang = max(PSD_OVERHANG, self.up(r.dbu_up(r["pSD_c"]) - edge_diffusion))
 
         # Router grid
         self.step_x = self.half_pitch // 3
@@ -119,7 +147,7 @@ def draw(cell, row):
 
     # Implant over the substrate tap and the pmos region
     cell.add("pSD", Box(-PSD_OVERHANG, -PSD_TAP_HALF, width + PSD_OVERHANG, PSD_TAP_HALF))
-    cell.add("pSD", Box(-PSD_OVERHANG, PSD_P_BOTTOM, width + PSD_OVERHANG, PSD_P_TOP))
+    cell.add("pSD", Box(-row.psd_overhang, PSD_P_BOTTOM, width + row.psd_overhang, PSD_P_TOP))
 
     # NWell and boundary
     cell.add("NWell", Box(-NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP), "VDD")

@@ -107,3 +107,37 @@ def test_garbled_corners(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('kind = "cells"\n', encoding="utf-8")
     expect_error(lambda: ngspice.corners(path), "no corners")
+
+
+def test_ic_on_missing_net(tmp_path):
+    print("an .ic on a net that the circuit lacks voids the run, although ngspice goes on")
+    deck = write_deck(tmp_path, DECK.replace(".control", ".ic v(x1.b)=0.2\n.control"))
+    expect_error(lambda: ngspice.run(deck, tmp_path / "run"), "non-existent node")
+
+
+def write_netlist(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text, encoding="utf-8")
+    return path
+
+
+def test_subckt_ports(tmp_path):
+    print("the ports of a .subckt split over lines come in order, without its parameters")
+    path = write_netlist(tmp_path, "* cells\n.subckt other A Y\n.ends\n"
+                                   ".SUBCKT inv A\n+ Y VDD VSS w=1u\nM1 Y A VSS VSS n\n.ends inv\n")
+    assert ngspice.subckt_ports(path, "inv") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("case, text, fragment", [
+    ("no such .subckt", ".subckt other A Y\n.ends\n", "0 .subckt inv"),
+    ("the .subckt twice", ".subckt inv A Y\n.ends\n.subckt inv A Y\n.ends\n", "2 .subckt inv"),
+    ("no .ends", ".subckt inv A Y\nM1 Y A 0 0 n\n", "no .ends"),
+])
+def test_bad_subckt(tmp_path, case, text, fragment):
+    print(f"a netlist with {case} fails")
+    expect_error(lambda: ngspice.subckt_ports(write_netlist(tmp_path, text), "inv"), fragment)
+
+
+def test_unreadable_netlist(tmp_path):
+    print("a netlist that does not exist fails")
+    expect_error(lambda: ngspice.subckt_ports(tmp_path / "absent.spice", "inv"), "cannot be read")

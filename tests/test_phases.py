@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from icduo.measure import ngspice, phases
+from icduo.measure import ngspice, phase_delays, phases
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "nsddl_ph.spice"
 SCHEMATIC = ROOT / "build" / "netlist" / "nsddl_ph.spice"
-DELAY_DECK = ROOT / "benches" / "phase_delays.sp"
 
 # Synthetic runs, timed as benches/phases.sp
 VDD = 1.2
@@ -22,6 +21,7 @@ PERIOD = 2e-9
 EDGE = 50e-12
 FIRST_RISE = 1.025e-9
 SKEW = 50e-12
+ASSERT = 0.5e-9
 RELEASE = 8.025e-9
 STEP = 5e-12
 STOP = 42e-9
@@ -40,10 +40,10 @@ def within(name, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def ramps(transitions, stop=STOP):
+def ramps(transitions, stop=STOP, start=0.0):
     """Points of a 0 to VDD waveform with an EDGE-long ramp centred on each (time, rising)"""
-    points = [(0.0, 0.0)]
-    level = 0.0
+    points = [(0.0, start)]
+    level = start
     for when, rising in sorted(change for change in transitions if change[0] < stop - EDGE):
         points.append((when - EDGE / 2, level))
         level = VDD if rising else 0.0
@@ -69,11 +69,17 @@ def clock(shift):
     return edges
 
 
-def generator(shift, delays=None, skipped=(), glitches=None):
+def generator(shift, initial=0, delays=None, skipped=(), glitches=None):
     """PRE and DIS points of a generator in phase with the release, with changes per cycle"""
     delays, glitches = delays or {}, glitches or {}
     first = min(when for when, rising in clock(shift) if rising and when > RELEASE)
     pre, dis, bumps = [], [], []
+
+    # Leave Q = 1 once the reset is asserted
+    if initial:
+        pre.append((ASSERT + 250e-12, False))
+        dis.append((ASSERT + 200e-12, False))
+
     for index in range(phases.CYCLES + 1):
         if index in skipped:
             continue
@@ -84,18 +90,19 @@ def generator(shift, delays=None, skipped=(), glitches=None):
                 (start + PERIOD + delay["dis_fall"], False)]
         if index in glitches:
             bumps.append((start + 100e-12, glitches[index]))
-    return ramps(pre), ramps(dis), bumps
+    level = VDD if initial else 0.0
+    return ramps(pre, start=level), ramps(dis, start=level), bumps
 
 
 def synthetic(first=None, second=None):
     """Waves of a run in which both generators follow the phases, unless told otherwise"""
     time = [index * STEP for index in range(int(round(STOP / STEP)) + 1)]
-    reset = [(0.0, VDD), (0.475e-9, VDD), (0.525e-9, 0.0), (RELEASE - EDGE / 2, 0.0),
-             (RELEASE + EDGE / 2, VDD), (STOP, VDD)]
+    reset = [(0.0, VDD), (ASSERT - EDGE / 2, VDD), (ASSERT + EDGE / 2, 0.0),
+             (RELEASE - EDGE / 2, 0.0), (RELEASE + EDGE / 2, VDD), (STOP, VDD)]
     columns = {"time": time, "v(vdd)": [VDD] * len(time),
                "v(reset_b)": [sample(reset, when) for when in time]}
     for name, shift, changes in (("1", 0.0, first), ("2", SKEW, second)):
-        pre, dis, bumps = generator(shift, **(changes or {}))
+        pre, dis, bumps = generator(shift, **dict({"initial": phases.START[name]}, **(changes or {})))
         edges = ramps(clock(shift))
         columns[f"v(clk{name})"] = [sample(edges, when) for when in time]
         columns[f"v(pre{name})"] = [sample(pre, when) for when in time]
@@ -235,6 +242,23 @@ def test_glitch_window_starts_at_clock_rise():
     assert phases.measure(waves, RELEASE)["glitch_pct"] == pytest.approx(25, abs=1e-4)
 
 
+@pytest.mark.parametrize("name, number", [("first", "1"), ("second", "2")])
+def test_start_state_missed(name, number):
+    print(f"a run whose generator X{number} did not take its .ic start fails")
+    changes = {"initial": 1 - phases.START[number]}
+    expect_error(lambda: phases.measure(synthetic(**{name: changes}), RELEASE),
+                 f"X{number} did not start")
+
+
+def test_start_without_events():
+    print("a run in which neither RESET_B nor a clock switches fails")
+    waves = synthetic()
+    waves.columns["v(reset_b)"] = [VDD] * len(waves.time)
+    for number in phases.GENERATORS:
+        waves.columns[f"v(clk{number})"] = [0.0] * len(waves.time)
+    expect_error(lambda: phases.measure(waves, RELEASE), "neither RESET_B nor a clock")
+
+
 # Logs and waveform files
 
 def test_read_run(tmp_path):
@@ -253,6 +277,8 @@ def test_missing_log(tmp_path):
     ("a garbled release_ns", "release_ns = 8.0x25\n", ["release_ns", "not a number"]),
     ("an ngspice error line", "Error: no such vector v(pre1)\nrelease_ns = 8.025\n",
      ["ngspice reported"]),
+    ("an .ic on a missing net", "Warning : IC on non-existent node - x1.q, ignored\n"
+     "release_ns = 8.025\n", ["non-existent node"]),
 ])
 def test_bad_log(tmp_path, case, log, fragments):
     print(f"a log with {case} fails")
@@ -277,11 +303,50 @@ def test_garbled_waves(tmp_path):
     expect_error(lambda: phases.read_run(folder), "line 101")
 
 
-def test_waves_without_column(tmp_path):
-    print("a phases.txt without v(dis2) fails")
+@pytest.mark.parametrize("column", ["v(dis2)", "v(reset_b)"])
+def test_waves_without_column(tmp_path, column):
+    print(f"a phases.txt without {column} fails")
     waves = synthetic()
-    del waves.columns["v(dis2)"]
-    expect_error(lambda: phases.read_run(write_run(tmp_path, waves)), "v(dis2)")
+    del waves.columns[column]
+    expect_error(lambda: phases.read_run(write_run(tmp_path, waves)), column)
+
+
+# Netlists
+
+PORT_LINE = ".subckt nsddl_ph CLK RESET_B PRE DIS VDD VSS\n"
+
+
+@pytest.mark.parametrize("case, text, fragment", [
+    ("no nsddl_ph", ".subckt dnor_x1 IN PRE DIS OUT VDD VSS\n.ends\n", "0 .subckt nsddl_ph"),
+    ("two nsddl_ph", PORT_LINE + ".ends\n" + PORT_LINE + ".ends\n", "2 .subckt nsddl_ph"),
+    ("PRE and DIS exchanged", ".subckt nsddl_ph CLK RESET_B DIS PRE VDD VSS\n.ends\n", "not CLK"),
+    ("no RESET_B", ".subckt nsddl_ph CLK PRE DIS VDD VSS\n.ends\n", "not CLK"),
+    ("no .ends", PORT_LINE + "XMCKN ckb CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n", ".ends"),
+    ("bytes that are not text", None, "cannot be read"),
+])
+def test_bad_netlist(tmp_path, case, text, fragment):
+    print(f"a netlist with {case} fails")
+    path = tmp_path / "nsddl_ph.spice"
+    if text is None:
+        path.write_bytes(b"\xff\xfe\x00.subckt")
+    else:
+        path.write_text(text, encoding="utf-8")
+    expect_error(lambda: phases.check_netlist(path), fragment)
+
+
+def test_missing_netlist(tmp_path):
+    print("a netlist that does not exist fails before ngspice runs")
+    expect_error(lambda: phases.simulate(tmp_path / "absent.spice", corner("tt"), tmp_path / "run"),
+                 "does not exist")
+
+
+def test_extracted_netlist_form(tmp_path):
+    print("a flat netlist in the form that signoff extract writes, split over lines, is accepted")
+    path = tmp_path / "nsddl_ph.spice"
+    path.write_text("* nsddl_ph, extracted by Magic\n.subckt nsddl_ph CLK RESET_B PRE\n+ DIS VDD VSS\n"
+                    "X0 ckb CLK VSS VSS sg13_lv_nmos ad=0.1p pd=1.1u w=0.42u l=0.13u pre_layout=0\n"
+                    "Cw0 CLK VSS 2.2e-17\n.ends nsddl_ph\n", encoding="utf-8")
+    assert phases.check_netlist(path) == path
 
 
 def test_short_run():
@@ -341,11 +406,7 @@ def bench_tt(tmp_path_factory):
 def delays_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("delays_tt")
     print(f"\nrunning benches/phase_delays.sp at tt in {folder}")
-    (folder / "corner.spice").write_text(ngspice.header(corner("tt")), encoding="utf-8")
-    deck = ngspice.stage_deck(DELAY_DECK, folder, [folder / "corner.spice", netlist()], name="run.sp")
-    log = ngspice.run(deck, folder)
-    names = ["high_ns", "low_ns", "pre_rise_ns", "dis_rise_ns", "dis_fall_ns", "pre_fall_ns"]
-    return ngspice.read_figures(log, names, ngspice.NgspiceError)
+    return phase_delays.simulate(netlist(), corner("tt"), folder)
 
 
 def test_bench_at_tt(bench_tt):
@@ -368,18 +429,36 @@ def test_bench_without_reset(tmp_path):
     assert found["reset_errors"] > 0
 
 
-# The delays agree with the phase figures within 0.2 ps at tt, and the nearest planted
-# mistake, evaluation and discharge exchanged, is 15 ps off.
-TOLERANCE = 0.005
+def deck_without_start(folder, title, change):
+    """The phase deck with each .ic line changed"""
+    lines = phases.DECK.read_text(encoding="utf-8").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(".ic ")]
+    assert len(starts) == 2, "the deck has no two .ic lines"
+    for index in starts:
+        lines[index] = change(lines[index])
+    lines[0] = f"deliberate test bug: nsddl_ph phases {title}"
+    deck = folder / "phases_start.sp"
+    deck.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return deck
 
 
-def cross_check(figures, delays):
-    """Differences of eval_ns and discharge_ns from the clock to output delays, in ns"""
-    # Discharge ends with whichever of PRE and DIS falls first, about 2 ps apart at tt
-    ending = min(delays["dis_fall_ns"], delays["pre_fall_ns"])
-    evaluation = delays["high_ns"] - delays["pre_rise_ns"] + delays["dis_rise_ns"]
-    discharge = delays["low_ns"] - delays["dis_rise_ns"] + ending
-    return figures["eval_ns"] - evaluation, figures["discharge_ns"] - discharge
+def test_bench_with_renamed_nets(tmp_path):
+    print("the same run with .ic lines on nets that the netlist lacks must fail")
+    deck = deck_without_start(tmp_path, "with .ic lines on renamed nets",
+                              lambda line: line.replace("v(x1.", "v(x1.lost_").replace("v(x2.", "v(x2.lost_"))
+    expect_error(lambda: phases.simulate(netlist(), corner("tt"), tmp_path / "run", deck=deck),
+                 "ngspice reported")
+
+
+def test_bench_without_start(tmp_path):
+    print("the same run without its .ic lines starts both generators alike and must fail")
+    deck = deck_without_start(tmp_path, "without .ic lines", lambda line: "* " + line)
+    expect_error(lambda: phases.simulate(netlist(), corner("tt"), tmp_path / "run", deck=deck),
+                 "did not start")
+
+
+TOLERANCE = phase_delays.TOLERANCE
+cross_check = phase_delays.cross_check
 
 
 def test_delays_agree(bench_tt, delays_tt):
@@ -427,3 +506,75 @@ def test_planted_mistake_fails(bench_tt, delays_tt, mistake, failing):
         assert abs(evaluation) > TOLERANCE
     if failing in ("discharge", "both"):
         assert abs(discharge) > TOLERANCE
+
+
+# Delay cross-check as a command
+
+DELAY_LOG = ("high_ns = 0.95\nlow_ns = 1.05\npre_rise_ns = 0.3047\ndis_rise_ns = 0.2295\n"
+             "dis_fall_ns = 0.1987\npre_fall_ns = 0.2535\n")
+
+
+def expect_delay_error(function, *fragments):
+    with pytest.raises(phase_delays.DelayError) as caught:
+        function()
+    print(f"  {caught.value}")
+    for fragment in fragments:
+        assert fragment in str(caught.value)
+
+
+def test_read_delays():
+    print("a log with the six delays gives them in ns")
+    found = phase_delays.read_delays(DELAY_LOG)
+    assert found["pre_rise_ns"] == pytest.approx(0.3047)
+
+
+@pytest.mark.parametrize("case, log, fragments", [
+    ("no dis_fall_ns", DELAY_LOG.replace("dis_fall_ns = 0.1987\n", ""), ["dis_fall_ns", "missing"]),
+    ("a garbled low_ns", DELAY_LOG.replace("low_ns = 1.05", "low_ns = 1.0x5"), ["low_ns", "not a number"]),
+    ("a negative pre_rise_ns", DELAY_LOG.replace("= 0.3047", "= -0.3047"), ["pre_rise_ns", "positive"]),
+    ("a failed measure", "Error: measure  pre_fall  (TRIG) : out of interval\n" + DELAY_LOG,
+     ["ngspice reported"]),
+])
+def test_bad_delay_log(case, log, fragments):
+    print(f"a delay log with {case} fails")
+    expect_delay_error(lambda: phase_delays.read_delays(log), *fragments)
+
+
+def test_delays_bad_netlist(tmp_path):
+    print("the cross-check fails on a missing netlist and on one with its ports in another order")
+    assert phase_delays.main(["--netlist", str(tmp_path / "absent.spice"), "--dir", str(tmp_path)]) == 1
+    path = tmp_path / "nsddl_ph.spice"
+    path.write_text(".subckt nsddl_ph CLK RESET_B DIS PRE VDD VSS\n.ends\n", encoding="utf-8")
+    assert phase_delays.main(["--netlist", str(path), "--dir", str(tmp_path / "run")]) == 1
+    assert not (tmp_path / "run").exists()
+
+
+def test_delays_unknown_corner(tmp_path):
+    print("the cross-check fails at a corner that the limits file does not name")
+    assert phase_delays.main(["--netlist", str(netlist()), "--dir", str(tmp_path),
+                              "--corner", "ff"]) == 1
+
+
+@pytest.mark.parametrize("offset, status", [(0.0, 0), (0.006, 1), (-0.006, 1)])
+def test_delays_tolerance(tmp_path, monkeypatch, offset, status):
+    print(f"an eval_ns {offset * 1e3:+.0f} ps off the delays gives exit status {status}")
+    delays = phase_delays.read_delays(DELAY_LOG)
+    figures = {"eval_ns": 0.95 - 0.3047 + 0.2295 + offset, "discharge_ns": 1.05 - 0.2295 + 0.1987}
+    monkeypatch.setattr(phases, "simulate", lambda *arguments: figures)
+    monkeypatch.setattr(phase_delays, "simulate", lambda *arguments: delays)
+    assert phase_delays.main(["--netlist", str(netlist()), "--dir", str(tmp_path)]) == status
+
+
+def test_delays_on_a_netlist_path(tmp_path, capsys):
+    print("the cross-check runs both decks on a netlist copied elsewhere and agrees at tt")
+    copy = tmp_path / "elsewhere" / "nsddl_ph.spice"
+    copy.parent.mkdir()
+    copy.write_text(netlist().read_text(encoding="utf-8"), encoding="utf-8")
+    status = phase_delays.main(["--netlist", str(copy), "--dir", str(tmp_path / "run")])
+    printed = capsys.readouterr().out
+    with capsys.disabled():
+        print("\n" + printed)
+    assert status == 0
+    assert (tmp_path / "run" / "phases" / "run.log").is_file()
+    assert (tmp_path / "run" / "delays" / "run.log").is_file()
+    assert "agree within 5 ps" in printed

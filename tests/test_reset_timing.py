@@ -128,6 +128,20 @@ def test_missing_netlist(tmp_path):
     assert timing.main(["--netlist", str(tmp_path / "absent.spice")]) == 1
 
 
+@pytest.mark.parametrize("case, text", [
+    ("PRE and DIS exchanged", ".subckt nsddl_ph CLK RESET_B DIS PRE VDD VSS\n.ends\n"),
+    ("another cell", ".subckt dnor_x1 IN PRE DIS OUT VDD VSS\n.ends\n"),
+    ("a cut-off .subckt", ".subckt nsddl_ph CLK RESET_B PRE DIS VDD VSS\nXMCKN ckb CLK VSS VSS\n"),
+])
+def test_bad_netlist(tmp_path, monkeypatch, case, text):
+    print(f"the script fails on a netlist with {case}, before any run")
+    monkeypatch.setattr(timing, "RUN_DIR", tmp_path / "runs")
+    path = tmp_path / "nsddl_ph.spice"
+    path.write_text(text, encoding="utf-8")
+    assert timing.main(["--netlist", str(path)]) == 1
+    assert not (tmp_path / "runs").exists()
+
+
 # Report against a fresh run
 
 def test_report_boundary_at_tt(tmp_path):

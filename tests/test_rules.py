@@ -79,6 +79,22 @@ def test_rule_missing_from_both(copies):
     assert str(tech) in str(caught.value)
 
 
+@pytest.mark.parametrize("key", ["Mn_a", "Mn_b", "Mn_c", "Mn_d", "Mn_e", "Mn_e_w",
+                                 "V1_a", "V1_b", "V1_c", "V1_c1", "Vn_c1"])
+def test_metal2_rule_missing(copies, key):
+    default, tech = copies
+    print(f"deleting the Metal2 or Via1 rule {key} from both tables")
+    edit(default, **{key: None})
+    edit(tech, **{key: None})
+    with pytest.raises(rules.RuleError, match=rf"rule {key} is in neither"):
+        load_copies(copies)
+
+
+def test_metal2_rules_of_kit(kit):
+    print(f"Metal2 width {kit['Mn_a']} and space {kit['Mn_b']}, Via1 {kit['V1_a']} at {kit['V1_b']} spacing")
+    assert (kit["Mn_a"], kit["Mn_b"], kit["V1_a"], kit["V1_b"]) == (0.2, 0.21, 0.19, 0.22)
+
+
 def test_rule_only_in_tech(copies):
     default, tech = copies
     print("deleting Cnt_f from the default table, tech table holds 0.12")

@@ -83,8 +83,8 @@ def test_width_in_whole_sites(built):
 
 def test_nothing_above_metal1(built):
     _, layout, _ = built
-    print("the GDS holds no layer above Metal1")
-    allowed = set(LAYERS.values())
+    print("the GDS of dnor_x1 holds no layer above Metal1")
+    allowed = {LAYERS[name] for name in LAYERS if name not in ("Via1", "Metal2")}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if not layout.top_cell().shapes(index).is_empty():
@@ -191,8 +191,9 @@ def test_unpaired_branch_named(row):
 @pytest.mark.parametrize("name", ["owddl_and2", "wddl_or2"])
 def test_dual_rail_cell_routes(row, name):
     subckt = netlist.read(CASES / f"{name}.spice")
-    print(f"{name} is drawn with every net routed")
-    cli.synthesise(subckt, row)
+    print(f"{name} is drawn with every net routed, in GatPoly and Metal1 alone")
+    cell = cli.synthesise(subckt, row)
+    assert not [s for s in cell.shapes if s.layer in ("Via1", "Metal2")]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: the router ends with clashes on nsddl_ph")

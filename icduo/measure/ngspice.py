@@ -16,7 +16,8 @@ TIMEOUT = 600
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|interrupted due to error|no simulations run|aborted|"
     r"timestep too small|singular matrix|could not find|cannot open|unable to open|"
-    r"unknown (subckt|model|parameter|device)|too (few|many) (nodes|parameters)",
+    r"unknown (subckt|model|parameter|device)|too (few|many) (nodes|parameters)|"
+    r"ic on non-existent node",
     re.IGNORECASE)
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=(.*)")
 
@@ -95,6 +96,32 @@ def pdk_root(error=NgspiceError):
     if not root or not (Path(root) / KIT).is_dir():
         raise error(f"PDK_ROOT must name the folder that holds {KIT}")
     return Path(root)
+
+
+def subckt_ports(path, cell, error=NgspiceError):
+    """Ports of one subcircuit of a netlist file, in the order of its .subckt line"""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"the netlist {path} cannot be read: {problem}") from None
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    words = [line.split() for line in lines]
+
+    # Find the one definition and its end
+    starts = [index for index, line in enumerate(words)
+              if len(line) >= 2 and line[0].lower() == ".subckt" and line[1].lower() == cell.lower()]
+    if len(starts) != 1:
+        raise error(f"the netlist {path} holds {len(starts)} .subckt {cell}, not one")
+    if not any(line and line[0].lower() == ".ends" for line in words[starts[0] + 1:]):
+        raise error(f"the .subckt {cell} of {path} has no .ends")
+    return [word for word in words[starts[0]][2:] if "=" not in word]
 
 
 def stage_deck(deck, folder, includes, name=None):

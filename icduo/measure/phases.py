@@ -11,12 +11,17 @@ from pathlib import Path
 from . import ngspice
 
 DECK = ngspice.ROOT / "benches" / "phases.sp"
+CELL = "nsddl_ph"
+PORTS = ("CLK", "RESET_B", "PRE", "DIS", "VDD", "VSS")
 LOG = "run.log"
 WAVES = "phases.txt"
 CYCLES = 8
 GENERATORS = ("1", "2")
-COLUMNS = ("time", "v(vdd)") + tuple(
+COLUMNS = ("time", "v(vdd)", "v(reset_b)") + tuple(
     f"v({net}{generator})" for generator in GENERATORS for net in ("clk", "pre", "dis"))
+
+# Q of each generator at the start, as the deck's .ic lines set it
+START = {"1": 1, "2": 0}
 
 # Expected (PRE, DIS) of each phase
 PHASES = {"evaluation": (1, 0), "discharge": (1, 1), "precharge": (0, 0)}
@@ -174,6 +179,33 @@ def missed_cycles(waves, generator, release):
     return missed
 
 
+def start_time(waves):
+    """First RESET_B fall or CLK rise, before which every generator holds its start state"""
+    half = supply(waves) / 2
+    events = crossings(waves.time, waves["v(reset_b)"], half, False)
+    for generator in GENERATORS:
+        events += crossings(waves.time, waves[f"v(clk{generator})"], half, True)
+    if not events:
+        raise PhaseError("neither RESET_B nor a clock switches in the run")
+    return min(events)
+
+
+def check_start(waves):
+    """Refuse a run whose generators did not start from the deck's .ic states
+
+    A net that an .ic line names may be missing, as an inner net that extraction renamed
+    would be, and ngspice then only warns and goes on, so each start is read back from PRE.
+    """
+    vdd = supply(waves)
+    when = start_time(waves)
+    for generator, expected in START.items():
+        value = value_at(waves.time, waves[f"v(pre{generator})"], when)
+        if level(value, vdd) != expected:
+            raise PhaseError(f"X{generator} did not start from Q = {expected} (PRE{generator} at "
+                             f"{value:.3f} V at {when * 1e9:.3f} ns), so the deck's .ic lines "
+                             f"did not reach its inner nets")
+
+
 def phase_length(waves, generator, when, phase):
     """Length of the phase around a time, between 50% crossings, or 0 if it is another phase"""
     half = supply(waves) / 2
@@ -195,6 +227,7 @@ def phase_length(waves, generator, when, phase):
 def measure(waves, release):
     """Figures of a run: phase lengths and glitch of X1, reset errors of both generators"""
     vdd = supply(waves)
+    check_start(waves)
     first = cycles(waves, GENERATORS[0], release)
 
     # Take the shortest evaluation and discharge of X1
@@ -236,11 +269,21 @@ def read_run(folder):
     return measure(read_waves(folder / WAVES), release)
 
 
+def check_netlist(netlist, error=PhaseError):
+    """Refuse a netlist without nsddl_ph or with its ports in another order"""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise error(f"the netlist {netlist} does not exist")
+    ports = ngspice.subckt_ports(netlist, CELL, error)
+    if [port.upper() for port in ports] != list(PORTS):
+        raise error(f"the .subckt {CELL} of {netlist} has the ports {' '.join(ports)}, "
+                    f"not {' '.join(PORTS)}")
+    return netlist
+
+
 def simulate(netlist, corner, folder, deck=DECK):
     """Run the phase deck on a netlist at one corner in its own folder, as signoff would"""
-    netlist, folder = Path(netlist), Path(folder)
-    if not netlist.is_file():
-        raise PhaseError(f"the netlist {netlist} does not exist")
+    netlist, folder = check_netlist(netlist), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner_file = folder / "corner.spice"
     corner_file.write_text(ngspice.header(corner), encoding="utf-8")

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, phases
 
 ROOT = ngspice.ROOT
 BENCH = ROOT / "benches" / "reset_timing.sp"
@@ -156,8 +156,7 @@ def main(argv=None):
     try:
         netlist = Path(options.netlist) if options.netlist else \
             EXTRACTED if EXTRACTED.is_file() else SCHEMATIC
-        if not netlist.is_file():
-            raise ResetTimingError(f"the netlist {netlist} does not exist")
+        phases.check_netlist(netlist, ResetTimingError)
         ngspice.pdk_root(ResetTimingError)
         corners = ngspice.corners(error=ResetTimingError)
 

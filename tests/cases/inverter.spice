@@ -1,0 +1,6 @@
+** inverter as xschem writes it, with the schematic path left out
+.subckt inverter A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+.ends

@@ -56,10 +56,11 @@ make check
 | `make views` | copies build/lef/*.lef to lef/ |
 | `make benchmark` | times the synthesiser on every cell, seven builds each, and prints the median |
 | `make phases` | runs the phase bench of nsddl_ph on its schematic netlist at tt and ss and prints its figures (never run by CI) |
+| `make phase-delays` | checks the phase figures of nsddl_ph at tt against its clock to output delays (never run by CI) |
 | `make reset-timing` | measures the RESET_B recovery and removal of nsddl_ph at tt and ss and writes doc/nsddl_ph_reset.md (never run by CI) |
 | `make clean` | removes build/ |
 
-Every build writes only under build/. The committed LEF files in lef/ change only when you run `make views`.
+Every build writes only under build/. The committed LEF files in lef/ change only when you run `make views`. The three nsddl_ph targets take another netlist of the cell as NETLIST, such as `make phases NETLIST=build/extracted/nsddl_ph.spice` (see cells/nsddl_ph/README.md).
 
 ## Sign-off verdict
 
@@ -72,7 +73,7 @@ The pending list is signoff/pending, one row per open item with its key and reas
 | Path | Contents |
 |---|---|
 | icduo/ | the synthesiser (rules, netlist, fold, order, place, route, template, layout, lef, cli) |
-| icduo/measure/ | the measurements, apart from the synthesiser: the ngspice runner (ngspice), the balance bench (balance), the dnor_x1 sizing run (sizing), the phase bench post-processing (phases), the nsddl_ph reset timing (reset_timing) and the GatPoly space (layout) |
+| icduo/measure/ | the measurements, apart from the synthesiser: the ngspice runner (ngspice), the balance bench (balance), the dnor_x1 sizing run (sizing), the phase bench post-processing (phases), its delay cross-check (phase_delays), the nsddl_ph reset timing (reset_timing) and the GatPoly space (layout) |
 | cells/CELL/ | CELL.sch, the Verilog model CELL.v and the cell's README |
 | cells/xschemrc | xschem set-up that loads the PDK's |
 | lef/ | LEF views, copied from build/lef/ by `make views` and committed |
@@ -86,7 +87,7 @@ The pending list is signoff/pending, one row per open item with its key and reas
 
 ## Adding a cell
 
-1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops.
+1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops. The synthesiser draws every gate at Gat.a = 0.13 um, so a device with any other L stops the build with its name.
 2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser places the true branch on the left and the false branch as its mirror image on the right, pairing MxT with MxF by name. A device without a twin stops the build with its name.
 3. Write the Verilog model cells/NAME/NAME.v.
 4. Add the cell to CELLS in the Makefile and run `make`. The synthesiser folds wide devices into fingers, places the channel-connected groups side by side, and tries up to 12 placements. On each it routes the nets in turn and rips up the nets that block one that fails. In a cell without mirrored branches it then negotiates for room between all nets. A cell that cannot be routed in GatPoly and Metal1 stops the build with an error that names a net. A series stack with no contact in either row is drawn at the poly pitch, 0.31 um gate to gate, and a gap with a contact at 0.51 um.

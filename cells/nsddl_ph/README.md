@@ -67,7 +67,7 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The drivers are sp
 
 ## Figures
 
-`make phases` runs benches/phases.sp on the schematic netlist at the two CI corners through `python3 -m icduo.measure.phases`. The bench has a 2 ns clock with 50 ps edges and 50 fF on PRE and on DIS. The figures below are from that command on the current schematic.
+`make phases` runs benches/phases.sp on the schematic netlist at the two CI corners through `python3 -m icduo.measure.phases`. The bench has a 2 ns clock with 50 ps edges and 50 fF on PRE and on DIS. The figures below are from that command on the current schematic. `signoff sim signoff/icduo.toml phases --schematic` gave the same figures at both corners, run with nsddl_ph added to `[library] cells` and given its ports in a local copy of the configuration, because signoff simulates only the cells of the library.
 
 | Figure | Limit | tt | ss |
 |---|---|---|---|
@@ -78,9 +78,23 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The drivers are sp
 
 eval_ns and discharge_ns are the shortest over 8 data cycles. reset_errors counts those of the 8 data cycles after the release whose PRE or DIS is out of the phase that a data source reset at the same moment expects. The run starts one generator from Q = 1 and a second one on the same RESET_B from Q = 0 with its CLK 50 ps later, and releases RESET_B at a falling CLK edge, so both generators are shown to run in step. The same run with RESET_B held high counts 8 errors (tests/test_phases.py), which shows that the figure can fail.
 
-A second measurement checks eval_ns and discharge_ns at tt each on its own. benches/phase_delays.sp measures, in a separate run, CLK rise to PRE rise (304.7 ps), CLK fall to DIS rise (229.5 ps), CLK rise to DIS fall (198.7 ps) and CLK rise to PRE fall (253.5 ps). Half a period corrected by these delays gives eval_ns to within 0.2 ps and discharge_ns to within 0.01 ps. These delays are from the schematic netlist, not from layout.
+The two starts are set by .ic lines on the inner nets q, qb, m1 and m2 of each generator. ngspice only warns when such a net does not exist, as after an extraction that renamed it, and both generators then start alike. The same run without its .ic lines gave all four figures within their limits at tt (eval_ns 0.9240, reset_errors 0), although it no longer showed that the reset brings a generator from Q = 1 into step. For that reason the run fails when the log holds that warning, or when PRE of X1 is not high and PRE of X2 is not low at the first RESET_B fall or CLK rise.
 
-The spec rows ph_evaluation, ph_discharge, ph_glitch and ph_reset stay in signoff/pending, because signoff judges them on the extracted netlist and there is no layout.
+A second measurement checks eval_ns and discharge_ns at tt each on its own. benches/phase_delays.sp measures, in a separate run, CLK rise to PRE rise (304.7 ps), CLK fall to DIS rise (229.5 ps), CLK rise to DIS fall (198.7 ps) and CLK rise to PRE fall (253.5 ps). Half a period corrected by these delays gives eval_ns to within 0.2 ps and discharge_ns to within 0.01 ps. `make phase-delays` (`python3 -m icduo.measure.phase_delays`) runs both benches and fails if either window is more than 5 ps off. These delays are from the schematic netlist, not from layout.
+
+## Sign-off and extracted netlists
+
+signoff/icduo.toml holds the bench `phases`, which runs benches/phases.sp with `python3 -m icduo.measure.phases` as its post script. signoff supplies the models, the corner and the cells, and the script reads run.log and phases.txt in the run folder. The spec rows ph_evaluation, ph_discharge, ph_glitch and ph_reset stay in signoff/pending, because signoff judges them on the extracted netlist and there is no layout. nsddl_ph joins `[library] cells` once its layout is drawn.
+
+The netlist that `signoff extract signoff/icduo.toml nsddl_ph` writes to build/extracted/nsddl_ph.spice is flat, with the schematic's port order and net names, and takes the same model library as the schematic. Every command below checks that the netlist holds one `.subckt nsddl_ph` with the ports CLK RESET_B PRE DIS VDD VSS in that order.
+
+| Command | Action |
+|---|---|
+| `make phases NETLIST=build/extracted/nsddl_ph.spice` | the four phase figures at tt and ss |
+| `make phase-delays NETLIST=build/extracted/nsddl_ph.spice` | the delay cross-check at tt |
+| `make reset-timing NETLIST=build/extracted/nsddl_ph.spice` | recovery and removal at tt and ss, written to doc/nsddl_ph_reset.md |
+
+`make reset-timing` without NETLIST takes the extracted netlist if it exists, and the schematic one otherwise. The other two take the schematic one.
 
 ## Layout
 
