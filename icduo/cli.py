@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import lef, netlist, rules, template
 from .fold import FoldError, fold
-from .layout import Cell, Label, finish, net_metal, write_gds
+from .layout import Box, Cell, Label, finish, net_metal, write_gds
 from .order import OrderError, orders
 from .place import cell_width, place
 from .route import Budget, RouteError, Router
@@ -77,6 +77,8 @@ def attempt(subckt, order, row, fingers, nets, metal2, budget):
         terminals[supply] += [("Metal1", s.box) for s in cell.on("Metal1") if s.net == supply]
     pins = ports - set(SUPPLIES)
     axis = placement.centre if order.mirrored else None
+    if metal2:
+        join_columns(cell, placement, row)
     trunks = trunk_nets(nets, terminals) if metal2 else []
     router = Router(cell, row, terminals, placement.gates, pins, placement.xs, axis, metal2=metal2, budget=budget,
                     trunks=trunks)
@@ -84,6 +86,27 @@ def attempt(subckt, order, row, fingers, nets, metal2, budget):
     router.route([n for n in ordered if n in SUPPLIES] + trunks + [n for n in ordered if n not in SUPPLIES
                                                                    and n not in trunks])
     return cell
+
+
+def join_columns(cell, placement, row):
+    """Join a net's nmos and pmos gates that share a column with straight GatPoly
+
+    Routed as ordinary nets, these joins often lose the column to another net's gate contact.
+    """
+    for net, boxes in list(placement.gates.items()):
+        for low in list(boxes):
+            for high in list(boxes):
+                if (low.x0, low.x1) != (high.x0, high.x1) or low.y1 >= high.y0:
+                    continue
+                join = Box(low.x0, low.y1, low.x1, high.y0)
+                clear = all(shape.box.distance(join) >= space
+                            for layer, space in (("GatPoly", row.poly_space), ("Activ", row.poly_active),
+                                                 ("Cont", row.cont_gate))
+                            for shape in cell.on(layer) if shape.net != net or layer != "GatPoly")
+                if clear:
+                    cell.add("GatPoly", join, net)
+                    placement.terminals[net].append(("GatPoly", join))
+                    placement.gates[net].append(join)
 
 
 def trunk_nets(nets, terminals):

@@ -131,12 +131,8 @@ class Search(Grid):
         parent = {state: None for state in start}
         heap = [(cost + bound(state[0]), cost, next(counter), state) for state, cost in start.items()]
         heapq.heapify(heap)
-        xs, step_y, rows = self.xs, self.step_y, len(self.ys)
-        first, columns = window or (0, len(self.xs))
-        cache, history, conflicts_at = self.cache, self.history, self.node_conflicts
-        bend, crossing = BEND_COST * self.step_x, soft * self.step_x
-        fought = HISTORY_COST * self.step_x
-        layers = self.layers
+        bend = BEND_COST * self.step_x
+        edges = {}
         while heap:
             _, cost, _, state = heapq.heappop(heap)
             if cost > best[state]:
@@ -148,47 +144,27 @@ class Search(Grid):
                     path.append(state[0])
                     state = parent[state]
                 return path[::-1]
-            layer, ix, iy = node
-            least = 2 * self.half[layer]
-            rate = costs.steps[layer]
+
+            # Look up the moves out of a node once per search, since no shape changes during it
+            out = edges.get(node)
+            if out is None:
+                out = edges[node] = self.moves_from(node, net, costs, soft, window)
+            steps, vias = out
+            least = 2 * self.half[node[0]]
             moves = []
-            for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                jx, jy = ix + dx, iy + dy
-                if not (first <= jx < columns and 0 <= jy < rows):
-                    continue
-                distance = abs(xs[jx] - xs[ix]) if dx else step_y
-                if heading is None or heading == (dx, dy):
+            for direction, target, distance, base, extra in steps:
+                if heading is None or heading == direction:
                     length = min(run + distance, least)
-                    turn = 0.0
-                elif run >= least and heading != (-dx, -dy):
+                    step = base + 0.0
+                elif run >= least and heading != (-direction[0], -direction[1]):
                     length = distance
-                    turn = bend
+                    step = base + bend
                 else:
                     continue
-                here = cache.get((jx, jy))
-                conflicts = here.get((layer, net), False) if here else False
-                if conflicts is False:
-                    conflicts = conflicts_at(layer, jx, jy, net)
-                if conflicts is None or (conflicts and not soft):
-                    continue
-                step = (costs.across if layer == METAL2 and dx else rate) * distance + turn
-                if history:
-                    fights = history.get((layer, jx, jy), 0)
-                    step += fought * fights
-                    if conflicts:
-                        step += crossing * len(conflicts) * (1 + fights)
-                elif conflicts:
-                    step += crossing * len(conflicts)
-                moves.append((((layer, jx, jy), (dx, dy), length), step))
-            for other in NEIGHBOURS[layer]:
-                if other not in layers:
-                    continue
-                extra = self.entry_cost(conflicts_at(other, ix, iy, net), crossing)
-                if extra is not None:
-                    via = self.entry_cost(self.step_conflicts(layer, other, ix, iy, net), crossing)
-                    if via is not None:
-                        cost_of_via = costs.vias[frozenset((layer, other))] * self.step_x
-                        moves.append((((other, ix, iy), None, 0), cost_of_via + extra + via))
+                for term in extra:
+                    step += term
+                moves.append(((target, direction, length), step))
+            moves += vias
             for target, step in moves:
                 total = cost + step
                 if total < best.get(target, float("inf")):
@@ -196,6 +172,49 @@ class Search(Grid):
                     parent[target] = state
                     heapq.heappush(heap, (total + bound(target[0]), total, next(counter), target))
         return None
+
+    def moves_from(self, node, net, costs, soft, window):
+        """Legal steps out of a node with their costs before any bend, and its vias"""
+        xs, step_y, rows = self.xs, self.step_y, len(self.ys)
+        first, columns = window or (0, len(self.xs))
+        cache, history, conflicts_at = self.cache, self.history, self.node_conflicts
+        crossing = soft * self.step_x
+        fought = HISTORY_COST * self.step_x
+        layer, ix, iy = node
+        rate = costs.steps[layer]
+        steps = []
+        for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            jx, jy = ix + dx, iy + dy
+            if not (first <= jx < columns and 0 <= jy < rows):
+                continue
+            distance = abs(xs[jx] - xs[ix]) if dx else step_y
+            here = cache.get((jx, jy))
+            conflicts = here.get((layer, net), False) if here else False
+            if conflicts is False:
+                conflicts = conflicts_at(layer, jx, jy, net)
+            if conflicts is None or (conflicts and not soft):
+                continue
+            extra = []
+            if history:
+                fights = history.get((layer, jx, jy), 0)
+                extra.append(fought * fights)
+                if conflicts:
+                    extra.append(crossing * len(conflicts) * (1 + fights))
+            elif conflicts:
+                extra.append(crossing * len(conflicts))
+            base = (costs.across if layer == METAL2 and dx else rate) * distance
+            steps.append(((dx, dy), (layer, jx, jy), distance, base, tuple(extra)))
+        vias = []
+        for other in NEIGHBOURS[layer]:
+            if other not in self.layers:
+                continue
+            extra = self.entry_cost(conflicts_at(other, ix, iy, net), crossing)
+            if extra is not None:
+                via = self.entry_cost(self.step_conflicts(layer, other, ix, iy, net), crossing)
+                if via is not None:
+                    cost_of_via = costs.vias[frozenset((layer, other))] * self.step_x
+                    vias.append((((other, ix, iy), None, 0), cost_of_via + extra + via))
+        return steps, vias
 
     @staticmethod
     def entry_cost(conflicts, crossing):

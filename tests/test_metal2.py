@@ -1,0 +1,104 @@
+"""Metal2 as the router's third layer"""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from icduo import lef, rules
+from icduo.layout import Box, Cell, finish
+from icduo.route import METAL, METAL2, VIA1, Budget, RouteError, Router
+from icduo.template import ROW_HEIGHT, Row
+
+CASES = Path(__file__).parent / "cases" / "route"
+
+
+@pytest.fixture(scope="module")
+def row():
+    return Row(rules.load())
+
+
+class Counting(Router):
+    """Router that counts its path searches"""
+
+    searches = 0
+
+    def search(self, *args, **kwargs):
+        self.searches += 1
+        return super().search(*args, **kwargs)
+
+
+def router_for(case, row, metal2, budget=Budget()):
+    data = json.loads((CASES / f"{case}.json").read_text())
+    cell = Cell(case, data["width"], ROW_HEIGHT, data["ports"])
+    terminals = {}
+    for net, boxes in data["terminals"].items():
+        for layer, *corners in boxes:
+            box = Box(*corners)
+            cell.add(layer, box, net)
+            terminals.setdefault(net, []).append((layer, box))
+    for layer, *corners, net in data["fixed"]:
+        cell.add(layer, Box(*corners), net)
+    return Counting(cell, row, terminals, {}, set(), metal2=metal2, budget=budget), sorted(terminals)
+
+
+def test_via1_pads_meet_rules(row):
+    kit = rules.load()
+    via = row.via1
+    width, height = row.via1_metal1
+    print(f"Via1 {via} nm, Metal1 pad {width} x {height} nm, Metal2 pad {row.via1_metal2} nm")
+    assert via == round(kit["V1_a"] * 1000)
+    assert (width - via) / 2 >= kit["V1_c"] * 1000
+    assert (height - via) / 2 >= kit["V1_c1"] * 1000
+    assert width * height >= kit["M1_d"] * 1e6
+    width, height = row.via1_metal2
+    assert width >= kit["Mn_a"] * 1000
+    assert (width - via) / 2 >= kit["Mn_c"] * 1000
+    assert (height - via) / 2 >= kit["Vn_c1"] * 1000
+    assert row.metal2_edge * 2 >= kit["Mn_b"] * 1000
+
+
+def test_wall_stops_two_layers(row):
+    router, nets = router_for("wall", row, metal2=False)
+    print("net A walled off in Metal1 and GatPoly fails in two layers")
+    with pytest.raises(RouteError, match="net A cannot be routed in GatPoly and Metal1"):
+        router.route(nets)
+
+
+def test_wall_crossed_in_metal2(row, tmp_path):
+    router, nets = router_for("wall", row, metal2=True)
+    router.route(nets)
+    cell = router.cell
+    metal2 = [s.box for s in cell.shapes if s.layer == METAL2]
+    vias = [s.box for s in cell.shapes if s.layer == VIA1]
+    print(f"net A crosses the wall with {len(metal2)} Metal2 shapes and {len(vias)} Via1")
+    assert metal2 and len(vias) >= 2
+    assert not [s for s in cell.shapes if s.routed and s.layer == METAL and s.box.x0 < 1300 and s.box.x1 > 1100]
+
+    # Keep Metal2 half its spacing inside every cell edge
+    for box in metal2:
+        assert box.x0 >= row.metal2_edge and box.x1 <= cell.width - row.metal2_edge
+        assert box.y0 >= row.metal2_edge and box.y1 <= cell.height - row.metal2_edge
+
+    # Write the LEF with every Metal2 shape as an obstruction
+    regions = finish(cell, {"Metal1": row.metal_space, "GatPoly": row.poly_space, "Metal2": row.metal2_space})
+    for polygon in regions["Metal2"].each():
+        assert polygon.area() >= row.metal2_area
+    pins = {"A": regions["Metal1"].interacting(cell.region("Metal1", "A"))}
+    cell.ports = ["A"]
+    path = tmp_path / "wall.lef"
+    lef.write(cell, pins, {"A": ("INPUT", "SIGNAL")},
+              {"Metal1": regions["Metal1"] - pins["A"], "Metal2": regions["Metal2"]}, path)
+    text = path.read_text()
+    print(text)
+    assert "    LAYER Metal2 ;" in text.split("  OBS")[1]
+
+
+def test_unroutable_stops_within_budget(row):
+    budget = Budget(rounds=3)
+    router, nets = router_for("walled", row, metal2=True, budget=budget)
+    print("net A walled off in every layer stops with its name")
+    with pytest.raises(RouteError, match="net A cannot be routed in GatPoly, Metal1 and Metal2"):
+        router.route(nets)
+    print(f"  after {router.searches} path searches")
+    assert router.searches <= 16
