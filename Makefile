@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # Cells of the library; a schematic joins the list once its layout is drawn clean
-CELLS := dnor_x1 owddl_and2 wddl_or2
+CELLS := dnor_x1 nsddl_ph owddl_and2 wddl_or2
 # Every schematic is netlisted, drawn or not, for the benches and tests that simulate it
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)

@@ -10,15 +10,19 @@ from .fold import FoldError, fold
 from .layout import Box, Cell, Label, finish, net_metal, write_gds
 from .order import OrderError, orders
 from .place import cell_width, place
-from .route import Budget, RouteError, Router
+from .route import Budget, Effort, RouteError, Router
 from .template import ROW_HEIGHT, Row
 
 SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 
-# Placement candidates and effort per placement, first in GatPoly and Metal1, then with Metal2
-TWO_LAYERS = Budget()
-THREE_LAYERS = Budget()
+# Placement candidates, and the effort of each pass over them, first in GatPoly and Metal1 and
+# then with Metal2. The two-layer pass keeps the rip-up and negotiation counts that routed the
+# cells drawn before Metal2 came in, and a count of expanded grid states in all stops a large
+# cell from spending minutes there. wddl_or2 expands 436,000 of them. The Metal2 pass goes
+# straight to negotiation.
 ORDER_LIMIT = 12
+TWO_LAYERS = Budget(states=600_000)
+THREE_LAYERS = Budget(rips=0, rounds=20, states=8_000_000)
 
 # A net whose terminals lie further apart than this is routed first and mostly in Metal2
 TRUNK_SPAN = 3000
@@ -66,7 +70,7 @@ def first_order(nets, terminals):
     return [n for n in SUPPLIES if n in nets] + signals
 
 
-def attempt(subckt, order, row, fingers, nets, metal2, budget):
+def attempt(subckt, order, row, fingers, nets, metal2, budget, effort=None):
     """Route one placement, returning the cell, or raise the router's error"""
     ports = set(subckt.ports)
     cell = Cell(subckt.name, cell_width(order, row, fingers, ports), ROW_HEIGHT, list(subckt.ports))
@@ -81,7 +85,7 @@ def attempt(subckt, order, row, fingers, nets, metal2, budget):
         join_columns(cell, placement, row)
     trunks = trunk_nets(nets, terminals) if metal2 else []
     router = Router(cell, row, terminals, placement.gates, pins, placement.xs, axis, metal2=metal2, budget=budget,
-                    trunks=trunks)
+                    effort=effort, trunks=trunks)
     ordered = first_order(nets, terminals)
     router.route([n for n in ordered if n in SUPPLIES] + trunks + [n for n in ordered if n not in SUPPLIES
                                                                    and n not in trunks])
@@ -133,14 +137,17 @@ def synthesise(subckt, row, placements=ORDER_LIMIT, layers=(2, 3)):
     failures = []
     for count in layers:
         budget = TWO_LAYERS if count == 2 else THREE_LAYERS
+        effort = Effort(budget.states)
         failure = None
         for order in candidates:
             try:
-                return attempt(subckt, order, row, fingers, nets, count == 3, budget)
+                return attempt(subckt, order, row, fingers, nets, count == 3, budget, effort)
             except RouteError as error:
                 failure = error
+            if effort.spent >= effort.limit:
+                break
         failures.append(f"{failure}")
-    raise BuildError(f"{subckt.name}: no placement of {len(candidates)} routes; " + "; ".join(
+    raise BuildError(f"{subckt.name}: none of {len(candidates)} placements routed within the budget; " + "; ".join(
         f"last in {count} layers: {text}" for count, text in zip(layers, failures)))
 
 
@@ -157,16 +164,12 @@ def build(name, root, out):
                 raise BuildError(f"{name}: {layer} piece at {polygon.bbox()} has {polygon.area() / 1e6:.4f} um2, "
                                  f"below {rule}")
 
-    # Pins, labels and obstructions; a port's Metal1 near Metal2 is left out of its pin
+    # Pins, labels and obstructions
     pins = {}
-    metal2 = regions["Metal2"]
-    blocked = metal2.sized(row.pin_clearance)
     for port in subckt.ports:
         metal = net_metal(cell, regions, port)
-        if port not in SUPPLIES and not (metal & blocked).is_empty():
-            metal = (metal - blocked).sized(-row.metal_width // 2 + 1).sized(row.metal_width // 2 - 1) & metal
         if metal.is_empty():
-            raise BuildError(f"{name}: port {port} has no Metal1 clear of Metal2")
+            raise BuildError(f"{name}: port {port} has no Metal1")
         pins[port] = metal
         if port in SUPPLIES:
             y = 0 if port == "VSS" else ROW_HEIGHT
@@ -174,8 +177,11 @@ def build(name, root, out):
         else:
             box = max(lef.rects(metal), key=lambda b: (b.area(), -b.left))
             cell.labels.append(Label(port, box.center().x, box.center().y))
+    signals = sum((pins[p] for p in pins if p not in SUPPLIES), type(regions["Metal1"])())
+    if not (regions["Metal2"] & signals.sized(row.pin_clearance - 1)).is_empty():
+        raise BuildError(f"{name}: Metal2 comes within {row.pin_clearance} nm of a pin")
     covered = sum((pins[p] for p in pins), type(regions["Metal1"])())
-    obstructions = {"Metal1": regions["Metal1"] - covered, "Metal2": metal2}
+    obstructions = {"Metal1": regions["Metal1"] - covered, "Metal2": regions["Metal2"]}
 
     write_gds(cell, regions, pins, out / "gds" / f"{name}.gds")
     lef.write(cell, pins, directions(subckt), obstructions, out / "lef" / f"{name}.lef")

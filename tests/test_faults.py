@@ -46,9 +46,21 @@ def build(project, cell):
 
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
+    """A clean copy, holding the GDS that make built from the same sources where there is one"""
     project = tmp_path_factory.mktemp("clean")
     copy_project(project)
+    (project / "build" / "gds").mkdir()
+    for cell in library():
+        built = ROOT / "build" / "gds" / f"{cell}.gds"
+        if built.is_file() and built.stat().st_mtime > newest_source():
+            shutil.copyfile(built, project / "build" / "gds" / built.name)
     return project
+
+
+def newest_source():
+    """Modification time of the newest synthesiser source or case netlist"""
+    sources = list((ROOT / "icduo").rglob("*.py")) + list(CASES.glob("*.spice"))
+    return max(path.stat().st_mtime for path in sources)
 
 
 def geometry(path):

@@ -196,8 +196,11 @@ def test_dual_rail_cell_routes(row, name):
     assert not [s for s in cell.shapes if s.layer in ("Via1", "Metal2")]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: the router ends with clashes on nsddl_ph")
 def test_nsddl_ph_first_placement_routes(row):
     subckt = netlist.read(CASES / "nsddl_ph.spice")
     print(f"nsddl_ph: {len(subckt.devices)} devices, routing the first placement only")
-    cli.synthesise(subckt, row, placements=1)
+    cell = cli.synthesise(subckt, row, placements=1)
+    metal2 = [s for s in cell.shapes if s.layer == "Metal2"]
+    print(f"  {cell.width} nm wide with {len(metal2)} Metal2 shapes")
+    assert metal2
+    assert cell.width <= 32 * SITE_WIDTH

@@ -23,6 +23,17 @@ C {lab_pin.sym} 620 -730 0 1 {name=l5 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 580 -700 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 620 -670 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -700 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {clock buffer, ck for the latches} 320 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=MCK2N l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 570 0 1 {name=l201 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 340 600 0 0 {name=l202 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 380 630 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 600 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MCK2P l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l205 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 580 600 0 0 {name=l206 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 620 630 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 600 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {master input, open while CLK = 0} 920 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -700 0 0 {name=MMIN1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -730 0 1 {name=l9 sig_type=std_logic lab=m1}
@@ -36,7 +47,7 @@ C {lab_pin.sym} 1220 -670 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -700 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -580 0 0 {name=MMIP1 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -610 0 1 {name=l17 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 940 -580 0 0 {name=l18 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 940 -580 0 0 {name=l18 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 980 -550 0 1 {name=l19 sig_type=std_logic lab=mi_p}
 C {lab_pin.sym} 980 -580 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -580 0 0 {name=MMIP2 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -68,7 +79,7 @@ C {lab_pin.sym} 1820 -580 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {master keeper, open while CLK = 1} 320 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=MMKN1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 1 {name=l41 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 340 -300 0 0 {name=l42 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 340 -300 0 0 {name=l42 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 380 -270 0 1 {name=l43 sig_type=std_logic lab=mk_n}
 C {lab_pin.sym} 380 -300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MMKN2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,7 +100,7 @@ C {lab_pin.sym} 620 -180 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {slave input, open while CLK = 1} 920 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -300 0 0 {name=MSIN1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -330 0 1 {name=l57 sig_type=std_logic lab=q}
-C {lab_pin.sym} 940 -300 0 0 {name=l58 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 940 -300 0 0 {name=l58 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 980 -270 0 1 {name=l59 sig_type=std_logic lab=si_n}
 C {lab_pin.sym} 980 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MSIN2 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +152,7 @@ C {lab_pin.sym} 620 130 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 220 0 0 {name=MSKP1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 1 {name=l97 sig_type=std_logic lab=q}
-C {lab_pin.sym} 340 220 0 0 {name=l98 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 340 220 0 0 {name=l98 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 380 250 0 1 {name=l99 sig_type=std_logic lab=sk_p}
 C {lab_pin.sym} 380 220 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 220 0 0 {name=MSKP2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

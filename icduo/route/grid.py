@@ -123,12 +123,17 @@ class Grid:
                     return None
                 found.add(shape.net)
 
-        # Keep Metal2 clear of the drawn terminals of ports, so that a router above can reach them
+        # Keep Metal2 clear of the pins, so that a router above can reach them
         if layer == METAL2:
             for shape in self.near(METAL, box):
-                if (shape.net in self.pins and shape.net != net and not shape.routed
-                        and box.distance(shape.box) < self.row.pin_clearance):
-                    return None
+                if shape.net in self.pins and box.distance(shape.box) < self.row.pin_clearance:
+                    if not shape.routed:
+                        return None
+                    found.add(shape.net)
+        elif layer == METAL and net in self.pins and METAL2 in self.layers:
+            for shape in self.near(METAL2, box):
+                if box.distance(shape.box) < self.row.pin_clearance:
+                    found.add(shape.net)
         return frozenset(found)
 
     def contact_conflicts(self, box, net):
@@ -184,7 +189,8 @@ class Grid:
             box = self.square(layer, self.xs[ix], self.ys[iy])
             found = None
             if layer == METAL2:
-                if self.inside_metal2(box) and self.joins(layer, box, net):
+                # Ports stay in Metal1, where all of their metal is pin
+                if net not in self.pins and self.inside_metal2(box) and self.joins(layer, box, net):
                     found = self.conflicts(layer, box, net)
             elif self.inside_cell(box) and self.joins(layer, box, net):
                 found = self.conflicts(layer, box, net)
@@ -257,7 +263,7 @@ class Grid:
         if key not in here:
             via, metal, metal2 = self.via1_shapes(self.xs[ix], self.ys[iy])
             found = None
-            if (self.inside_cell(metal) and self.inside_metal2(metal2)
+            if (net not in self.pins and self.inside_cell(metal) and self.inside_metal2(metal2)
                     and self.joins(METAL, metal, net) and self.joins(METAL2, metal2, net)):
                 parts = [self.via1_spacing(via, net), self.conflicts(METAL, metal, net),
                          self.conflicts(METAL2, metal2, net)]
@@ -341,6 +347,10 @@ class Grid:
                 if a.net == b.net:
                     continue
                 if a.layer != b.layer:
+                    pinned = a.net if a.layer == METAL else b.net
+                    if ({a.layer, b.layer} == {METAL, METAL2} and pinned in self.pins
+                            and a.box.distance(b.box) < self.row.pin_clearance):
+                        found.append((a, b))
                     continue
                 if a.layer == "Cont":
                     space = self.row.cont_space

@@ -3,6 +3,8 @@
 from collections import Counter
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..layout import Box
 from ..template import SUPPLY_NETS
 from .grid import METAL, METAL2, PIN_PADS, POLY, VIA1, RouteError, merge_touching
@@ -21,21 +23,32 @@ class Budget:
     """Effort of one placement, all by count
 
     rips: times one net may be ripped up; rips_per_net: rip-ups in all, per net of the cell;
-    rounds: rounds of negotiation; patience: rounds without fewer clashes before giving up.
+    rounds: rounds of negotiation; patience: rounds without fewer clashes before giving up;
+    states: grid states that the path searches may expand in all, over every placement of one pass.
     """
 
     rips: int = 4
     rips_per_net: int = 2
     rounds: int = 40
     patience: int = 10
+    states: int = 10 ** 9
+
+
+class Effort:
+    """Grid states expanded so far in one pass over the placements"""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.spent = 0
 
 
 class Router(Search):
     """Routes each net over a fine grid, checking spacing against every drawn shape"""
 
-    def __init__(self, *args, budget=Budget(), **kwargs):
+    def __init__(self, *args, budget=Budget(), effort=None, **kwargs):
         super().__init__(*args, **kwargs)
         self.budget = budget
+        self.effort = effort or Effort(budget.states)
         self.twins = []
         self.ripped = Counter()
 
@@ -223,6 +236,39 @@ class Router(Search):
             self.rip(set(nets))
             self.history.clear()
             self.negotiate(list(nets), self.budget.rounds)
+        if METAL2 in self.layers:
+            self.pad_metal2()
+
+    def pad_metal2(self):
+        """Lengthen every Metal2 piece below the area rule, vertically where there is room"""
+        for net in sorted({s.net for s in self.cell.shapes if s.layer == METAL2}):
+            for piece in self.pieces(METAL2, net):
+                area = merged_area(piece)
+                if area >= self.row.metal2_area:
+                    continue
+                if not self.lengthen(net, piece, self.row.metal2_area - area):
+                    raise RouteError(net, f": a Metal2 piece at {piece[0]} has no room to meet M2.d")
+
+    def pieces(self, layer, net):
+        """Groups of a net's shapes on one layer that touch"""
+        groups = merge_touching([[(layer, s.box)] for s in self.cell.shapes if s.layer == layer and s.net == net])
+        return [[box for _, box in group] for group in groups]
+
+    def lengthen(self, net, piece, missing):
+        """Add a run to one end of a piece that makes up the missing area, if any fits"""
+        row = self.row
+        for box in sorted(piece, key=lambda b: (-b.height, b.x0, b.y0)):
+            vertical = row.up(missing / box.width)
+            across = row.up(missing / box.height)
+            for grown in (Box(box.x0, box.y1, box.x1, box.y1 + vertical),
+                          Box(box.x0, box.y0 - vertical, box.x1, box.y0),
+                          Box(box.x1, box.y0, box.x1 + across, box.y1),
+                          Box(box.x0 - across, box.y0, box.x0, box.y1)):
+                if self.inside_metal2(grown) and self.conflicts(METAL2, grown, net) == frozenset():
+                    self.add(METAL2, grown, net)
+                    self.changed()
+                    return True
+        return False
 
     def route_in_turn(self, nets):
         """Route the nets in turn, ripping up the nets that block one that fails"""
@@ -266,6 +312,13 @@ class Router(Search):
             self.twins.append((net, twin))
             return [n for n in pending if n != twin]
         return pending
+
+
+def merged_area(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged().area()
 
 
 def twin_of(net):

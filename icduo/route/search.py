@@ -6,7 +6,7 @@ import itertools
 from collections import Counter
 from dataclasses import dataclass
 
-from .grid import METAL, METAL2, POLY, Grid
+from .grid import METAL, METAL2, POLY, Grid, RouteError
 
 # Relative costs of a grid step on each layer, of a horizontal Metal2 step and of a via between
 # two layers. Horizontal Metal2 blocks every vertical track that crosses it, so it costs more
@@ -133,10 +133,14 @@ class Search(Grid):
         heapq.heapify(heap)
         bend = BEND_COST * self.step_x
         edges = {}
+        effort = self.effort
         while heap:
             _, cost, _, state = heapq.heappop(heap)
             if cost > best[state]:
                 continue
+            effort.spent += 1
+            if effort.spent > effort.limit:
+                raise RouteError(net, f" is not routed: the pass has expanded its {effort.limit} grid states")
             node, heading, run = state
             if goal(node):
                 path = []
