@@ -15,7 +15,7 @@ CELLS := dnor_x1 nsddl_ph owddl_and2 wddl_or2
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells views check test signoff benchmark phases phase-delays reset-timing clean
+.PHONY: all venv netlist cells extract views check test signoff benchmark phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -48,7 +48,11 @@ views: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-test: cells
+# Extracted netlists of the library cells, which the project's own benches and tests simulate
+extract: cells
+	signoff extract signoff/icduo.toml
+
+test: cells extract
 	$(PYTHON) -m pytest -v
 
 signoff: cells

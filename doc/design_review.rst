@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the two later reviews, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
+This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the three later reviews, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The poly spacing fault changes no shape. Every gate gap of the release 1 cells holds a contact, so no GatPoly space is as small as Gat.b and lowering the rule moves nothing.
      - high
      - The patch is to lower the parsed Gat_b in every use, and the fault enters with the first cell that has a gate gap without a contact in either row (expected to be nsddl_ph). dnor_x1 has a contact in every gate gap.
-     - The synthesiser now draws a gap with no contact in either row at Gat.a + Gat.b, 0.31 um gate to gate (icduo.place). tests/test_synth.py checks that pitch on a clocked inverter case, and that the drawn case has a smallest GatPoly space of 180 nm, which is Gat.b. nsddl_ph has such gaps in its clocked stacks, but it is not drawn yet because the router ends with clashes on it, so the fault is not planted and stays in signoff/pending as ``brief:fault:poly_spacing_below_rule``. None of dnor_x1, owddl_and2 and wddl_or2 has such a gap: tests/test_measure.py measures their smallest GatPoly space with klayout.db, and a build of the three cells with Gat_b lowered by 5 nm gave the same GDS on every layer. tests/test_faults.py requires every layout fault patch under tests/faults/ to change the GDS of at least one cell, so the patch can only be planted with nsddl_ph.
-     - not built yet (needs the nsddl_ph layout)
+     - The synthesiser draws a gap with no contact in either row at Gat.a + Gat.b, 0.31 um gate to gate (icduo.place), and tests/test_synth.py checks that pitch on a clocked inverter case. nsddl_ph has such gaps in its clocked stacks, with a smallest GatPoly space of 180 nm (tests/test_measure.py), while dnor_x1, owddl_and2 and wddl_or2 have none (195 nm, 210 nm and 210 nm). tests/faults/poly_spacing_below_rule.patch lowers the parsed Gat_b by 5 nm in icduo.rules, and its ``[[fault]]`` rebuilds nsddl_ph and requires signoff drc to fail. tests/test_faults.py requires the patch to change the GDS of a cell.
+     - covered
    * - 4
      - Open items that signoff cannot judge have no place in the pending list. A row under a signoff key with nothing failing under it fails the run, and the locked list accepts new rows only with a ``tool:`` reason.
      - medium
@@ -134,8 +134,8 @@ Findings of the review of the changed plan
      - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
      - medium
      - RESET_B is released at a falling CLK edge, the recovery and removal times are measured at tt and ss and stated, and the phase bench runs a second generator on the same RESET_B with 50 ps of skew.
-     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss on the schematic. ``make reset-timing`` bisects the release against a rising edge to 1 ps and gives a recovery of 27 ps and 36 ps and a removal of -26 ps and -35 ps at tt and ss on the schematic (doc/nsddl_ph_reset.md). tests/test_reset_timing.py runs the release 1 ps either side of the stated tt boundary. No extracted netlist exists yet.
-     - covered on the schematic only
+     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss, on the schematic and, through signoff's bench ``phases``, on the extracted cell. ``make reset-timing NETLIST=build/extracted/nsddl_ph.spice`` bisects the release against a rising edge to 1 ps on the extracted cell (doc/nsddl_ph_reset.md): the edge is still taken by a release up to 131 ps after it at tt and 209 ps at ss, and surely not from 132 ps and 223 ps. tests/test_reset_timing.py runs the release 1 ps either side of a stated tt boundary.
+     - covered
    * - 16
      - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
      - medium
@@ -152,5 +152,51 @@ Findings of the review of the changed plan
      - A cross-check of the phase figures by the sum eval_ns + discharge_ns does not change when the two figures are exchanged.
      - low
      - Each figure is checked on its own against half a clock period corrected by CLK-to-PRE and CLK-to-DIS delays from separate runs.
-     - tests/test_phases.py runs benches/phase_delays.sp at tt and checks eval_ns against T/2 - d(CLK rise to PRE rise) + d(CLK fall to DIS rise) and discharge_ns against T/2 - d(CLK fall to DIS rise) + the earlier of d(CLK rise to DIS fall) and d(CLK rise to PRE fall), within 5 ps. The figures agree within 0.2 ps on the schematic. The test also requires a doubled figure, a swapped edge and the two figures exchanged each to fail the comparison.
-     - covered on the schematic only
+     - tests/test_phases.py runs benches/phase_delays.sp at tt and checks eval_ns against T/2 - d(CLK rise to PRE rise) + d(CLK fall to DIS rise) and discharge_ns against T/2 - d(CLK fall to DIS rise) + the earlier of d(CLK rise to DIS fall) and d(CLK rise to PRE fall), within 5 ps. On the extracted cell the figures agree within 0.01 ps (``make phase-delays NETLIST=build/extracted/nsddl_ph.spice``). The test also requires a doubled figure, a swapped edge and the two figures exchanged each to fail the comparison.
+     - covered
+
+Review of the Metal2 change
+---------------------------
+
+The trials of the phase generator showed that the row style cannot route its flip-flop in GatPoly and Metal1, so the router gained Metal2 as a third layer. The review of that change found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 19
+     - CI routes nsddl_ph about eight times (the cell build, one rebuild per fault, the test that compares a fault's GDS and the synthesiser test), and at several minutes a route that passes the 60-minute budget.
+     - high
+     - Each fault rebuilds only the cell that its patch acts on, the route time of every cell is a ``make benchmark`` figure, and a cell over its figure is listed as perf:CELL.
+     - Every ``[[fault]]`` in signoff/icduo.toml builds one cell (``make cells CELLS=...``). tests/test_faults.py takes the GDS that ``make`` built as the clean reference, so nsddl_ph is routed four times in CI (the build, the poly fault in signoff and in pytest, and tests/test_synth.py). The two-layer pass stops after 600,000 expanded grid states. ``make benchmark`` gives the medians and signoff/pending lists the cells over their figure. .ci/run prints the minutes of each step.
+     - covered, with nsddl_ph listed as perf:nsddl_ph
+   * - 20
+     - A cell that cannot be routed reports it only after every placement has been negotiated, which can take most of an hour, and a fault rebuild that fails to route counts as a crash, not a catch.
+     - high
+     - The router's effort is bounded by counts, so the error that names the nets comes within the cell's budget.
+     - icduo.cli gives each pass a count of expanded grid states over all its placements, besides the rip-up and negotiation counts of each placement (``Budget`` in icduo.route). tests/test_metal2.py routes a net that is walled off in every layer and expects the error that names it after at most 16 path searches. The poly fault's rebuild of nsddl_ph in signoff's faults check must route within the same budget.
+     - covered
+   * - 21
+     - Vertical Metal2 alone adds no track across the cut between the latches, where five or six nets cross a channel of about four Metal1 tracks.
+     - medium
+     - Horizontal Metal2 is allowed at a higher cost, and the cell's README counts the tracks that the Metal2 blocks.
+     - icduo.route.search prices a horizontal Metal2 step at three times a vertical one for ordinary nets and at 1.5 times for nets that span the cell. nsddl_ph passes drc, abutment, lvs, pex, lef, original, logic and rebuilt with horizontal Metal2 in six nets, and cells/nsddl_ph/README.md gives its Metal2 area and the tracks it blocks.
+     - covered
+   * - 22
+     - A high Metal2 cost does not keep Metal2 out of a cell that routes in two layers, because with Metal2 nearly empty a path almost always exists there, so the WDDL cells and their committed LEF would change.
+     - medium
+     - Every cell is routed in GatPoly and Metal1 first, over all its placements, and again with Metal2 only when that fails.
+     - icduo.cli.synthesise runs the two passes in that order. tests/test_synth.py requires owddl_and2 and wddl_or2 to be drawn without Via1 or Metal2 and the GDS of dnor_x1 to hold no layer above Metal1. signoff rebuilt compares the committed LEF of the three cells, which did not change with the Metal2 router.
+     - covered
+   * - 23
+     - OpenROAD's Metal2 tracks are on a 0.42 um pitch while cells sit on 0.48 um sites, so the number of tracks that one wire blocks depends on the placement, and no single count per cell is right.
+     - low
+     - The cell's README states the worst case over the placements and the Metal2 area.
+     - cells/nsddl_ph/README.md gives 10.62 um2 of Metal2 and 31 of 35 tracks blocked in the worst of the seven offsets of a site against the track pitch.
+     - covered

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from . import lef, netlist, rules, template
 from .fold import FoldError, fold
-from .layout import Box, Cell, Label, finish, net_metal, write_gds
+from .layout import Cell, Label, finish, net_metal, write_gds
 from .order import OrderError, orders
-from .place import cell_width, place
+from .place import cell_width, join_columns, place
 from .route import Budget, Effort, RouteError, Router
 from .template import ROW_HEIGHT, Row
 
@@ -22,7 +22,7 @@ SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 # straight to negotiation.
 ORDER_LIMIT = 12
 TWO_LAYERS = Budget(states=600_000)
-THREE_LAYERS = Budget(rips=0, rounds=20, states=8_000_000)
+THREE_LAYERS = Budget(rips=0, rounds=20, states=16_000_000)
 
 # A net whose terminals lie further apart than this is routed first and mostly in Metal2
 TRUNK_SPAN = 3000
@@ -90,27 +90,6 @@ def attempt(subckt, order, row, fingers, nets, metal2, budget, effort=None):
     router.route([n for n in ordered if n in SUPPLIES] + trunks + [n for n in ordered if n not in SUPPLIES
                                                                    and n not in trunks])
     return cell
-
-
-def join_columns(cell, placement, row):
-    """Join a net's nmos and pmos gates that share a column with straight GatPoly
-
-    Routed as ordinary nets, these joins often lose the column to another net's gate contact.
-    """
-    for net, boxes in list(placement.gates.items()):
-        for low in list(boxes):
-            for high in list(boxes):
-                if (low.x0, low.x1) != (high.x0, high.x1) or low.y1 >= high.y0:
-                    continue
-                join = Box(low.x0, low.y1, low.x1, high.y0)
-                clear = all(shape.box.distance(join) >= space
-                            for layer, space in (("GatPoly", row.poly_space), ("Activ", row.poly_active),
-                                                 ("Cont", row.cont_gate))
-                            for shape in cell.on(layer) if shape.net != net or layer != "GatPoly")
-                if clear:
-                    cell.add("GatPoly", join, net)
-                    placement.terminals[net].append(("GatPoly", join))
-                    placement.gates[net].append(join)
 
 
 def trunk_nets(nets, terminals):

@@ -165,3 +165,24 @@ def place(cell, order, row, fingers, ports):
             placement.terminals[net].append(("Metal1", strip))
 
     return placement
+
+
+def join_columns(cell, placement, row):
+    """Join a net's nmos and pmos gates that share a column with straight GatPoly
+
+    Routed as ordinary nets, these joins often lose the column to another net's gate contact.
+    """
+    for net, boxes in list(placement.gates.items()):
+        for low in list(boxes):
+            for high in list(boxes):
+                if (low.x0, low.x1) != (high.x0, high.x1) or low.y1 >= high.y0:
+                    continue
+                join = Box(low.x0, low.y1, low.x1, high.y0)
+                clear = all(shape.box.distance(join) >= space
+                            for layer, space in (("GatPoly", row.poly_space), ("Activ", row.poly_active),
+                                                 ("Cont", row.cont_gate))
+                            for shape in cell.on(layer) if shape.net != net or layer != "GatPoly")
+                if clear:
+                    cell.add("GatPoly", join, net)
+                    placement.terminals[net].append(("GatPoly", join))
+                    placement.gates[net].append(join)

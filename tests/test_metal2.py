@@ -102,3 +102,33 @@ def test_unroutable_stops_within_budget(row):
         router.route(nets)
     print(f"  after {router.searches} path searches")
     assert router.searches <= 16
+
+
+def short_piece(row, room):
+    """A lone Metal2 stub of net A, with a Metal2 wall of net B at a given room above and below"""
+    cell = Cell("stub", 2400, ROW_HEIGHT, ["A"])
+    router = Router(cell, row, {}, {}, set(), metal2=True)
+    router.add(METAL2, Box(1100, 1700, 1300, 1990), "A")
+    wall = row.metal2_space + room
+    cell.add(METAL2, Box(400, 1990 + wall, 2000, 2190 + wall), "B")
+    cell.add(METAL2, Box(400, 1500 - wall, 2000, 1700 - wall), "B")
+    cell.add(METAL2, Box(1300 + row.metal2_space, 1000, 1500 + row.metal2_space, 2600), "B")
+    cell.add(METAL2, Box(1100 - row.metal2_space - 200, 1000, 1100 - row.metal2_space, 2600), "B")
+    return router
+
+
+def test_short_metal2_lengthened(row):
+    router = short_piece(row, 435)
+    router.pad_metal2()
+    boxes = [s.box for s in router.cell.shapes if s.layer == METAL2 and s.net == "A"]
+    area = sum(b.width * b.height for b in boxes)
+    print(f"a 200 x 290 nm Metal2 stub grows to {len(boxes)} shapes of {area} nm2, M2.d {row.metal2_area} nm2")
+    assert len(boxes) == 2 and area == row.metal2_area
+    assert boxes[1].x0 == boxes[0].x0 and boxes[1].y0 == boxes[0].y1
+
+
+def test_short_metal2_without_room(row):
+    router = short_piece(row, 430)
+    print("a Metal2 stub walled in too closely for M2.d stops with its net")
+    with pytest.raises(RouteError, match="net A: a Metal2 piece .* has no room to meet M2.d"):
+        router.pad_metal2()

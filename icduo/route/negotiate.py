@@ -13,6 +13,9 @@ from .search import Search
 # Cost of crossing another net's wiring in a search for the nets to rip up
 CROSSING_COST = 60.0
 
+# Runs that may be added to one Metal2 piece to meet the area rule
+LENGTHEN_TRIES = 4
+
 # Price of shared room in the first round of negotiation and its growth per round
 NEGOTIATION_START = 20.0
 NEGOTIATION_GROWTH = 1.5
@@ -240,13 +243,22 @@ class Router(Search):
             self.pad_metal2()
 
     def pad_metal2(self):
-        """Lengthen every Metal2 piece below the area rule, vertically where there is room"""
+        """Lengthen every Metal2 piece below the area rule, vertically where there is room
+
+        A run added to one end may overlap the piece's own via pads, so the area is counted again
+        after each one.
+        """
         for net in sorted({s.net for s in self.cell.shapes if s.layer == METAL2}):
             for piece in self.pieces(METAL2, net):
-                area = merged_area(piece)
-                if area >= self.row.metal2_area:
-                    continue
-                if not self.lengthen(net, piece, self.row.metal2_area - area):
+                for _ in range(LENGTHEN_TRIES):
+                    missing = self.row.metal2_area - merged_area(piece)
+                    if missing <= 0:
+                        break
+                    grown = self.lengthen(net, piece, missing)
+                    if grown is None:
+                        break
+                    piece.append(grown)
+                if merged_area(piece) < self.row.metal2_area:
                     raise RouteError(net, f": a Metal2 piece at {piece[0]} has no room to meet M2.d")
 
     def pieces(self, layer, net):
@@ -267,8 +279,8 @@ class Router(Search):
                 if self.inside_metal2(grown) and self.conflicts(METAL2, grown, net) == frozenset():
                     self.add(METAL2, grown, net)
                     self.changed()
-                    return True
-        return False
+                    return grown
+        return None
 
     def route_in_turn(self, nets):
         """Route the nets in turn, ripping up the nets that block one that fails"""
