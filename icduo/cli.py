@@ -22,7 +22,7 @@ SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 # straight to negotiation.
 ORDER_LIMIT = 12
 TWO_LAYERS = Budget(states=600_000)
-THREE_LAYERS = Budget(rips=0, rounds=20, states=16_000_000)
+THREE_LAYERS = Budget(rips=0, rounds=40, states=16_000_000)
 
 # A net whose terminals lie further apart than this is routed first and mostly in Metal2
 TRUNK_SPAN = 3000
@@ -130,6 +130,11 @@ def synthesise(subckt, row, placements=ORDER_LIMIT, layers=(2, 3)):
         f"last in {count} layers: {text}" for count, text in zip(layers, failures)))
 
 
+def near_pins(metal2, pins, clearance):
+    """True where Metal2 overlaps a pin or comes closer to one than clearance, measured Euclidean"""
+    return not (metal2 & pins).is_empty() or metal2.separation_check(pins, clearance).count() > 0
+
+
 def build(name, root, out):
     row = Row(rules.load())
     subckt = netlist.read(out / "netlist" / f"{name}.spice", name)
@@ -157,7 +162,7 @@ def build(name, root, out):
             box = max(lef.rects(metal), key=lambda b: (b.area(), -b.left))
             cell.labels.append(Label(port, box.center().x, box.center().y))
     signals = sum((pins[p] for p in pins if p not in SUPPLIES), type(regions["Metal1"])())
-    if not (regions["Metal2"] & signals.sized(row.pin_clearance - 1)).is_empty():
+    if near_pins(regions["Metal2"], signals, row.pin_clearance):
         raise BuildError(f"{name}: Metal2 comes within {row.pin_clearance} nm of a pin")
     covered = sum((pins[p] for p in pins), type(regions["Metal1"])())
     obstructions = {"Metal1": regions["Metal1"] - covered, "Metal2": regions["Metal2"]}

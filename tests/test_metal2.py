@@ -132,3 +132,21 @@ def test_short_metal2_without_room(row):
     print("a Metal2 stub walled in too closely for M2.d stops with its net")
     with pytest.raises(RouteError, match="net A: a Metal2 piece .* has no room to meet M2.d"):
         router.pad_metal2()
+
+
+@pytest.mark.parametrize("placed, near", [
+    ((1000, 0, 1200, 500), False),
+    ((995, 0, 1195, 500), True),
+    ((600, 0, 800, 500), True),
+    ((935, 665, 1135, 1165), False),
+    ((930, 660, 1130, 1160), True),
+], ids=["at_clearance", "one_step_inside", "overlapping", "corner_past", "corner_inside"])
+def test_metal2_near_pins(placed, near):
+    import klayout.db as db
+
+    from icduo.cli import near_pins
+
+    pins = db.Region(db.Box(0, 0, 770, 500))
+    metal2 = db.Region(db.Box(*placed))
+    print(f"Metal2 at {placed} against a pin at (0, 0, 770, 500), clearance 230 nm: near {near}")
+    assert near_pins(metal2, pins, 230) is near

@@ -267,19 +267,24 @@ class Router(Search):
         return [[box for _, box in group] for group in groups]
 
     def lengthen(self, net, piece, missing):
-        """Add a run to one end of a piece that makes up the missing area, if any fits"""
-        row = self.row
-        for box in sorted(piece, key=lambda b: (-b.height, b.x0, b.y0)):
-            vertical = row.up(missing / box.width)
-            across = row.up(missing / box.height)
-            for grown in (Box(box.x0, box.y1, box.x1, box.y1 + vertical),
-                          Box(box.x0, box.y0 - vertical, box.x1, box.y0),
-                          Box(box.x1, box.y0, box.x1 + across, box.y1),
-                          Box(box.x0 - across, box.y0, box.x0, box.y1)):
-                if self.inside_metal2(grown) and self.conflicts(METAL2, grown, net) == frozenset():
-                    self.add(METAL2, grown, net)
-                    self.changed()
-                    return grown
+        """Add a run beyond one end of a piece that makes up the missing area, if any fits
+
+        Each run starts at the piece's outermost edge on its side, so it overlaps none of the
+        piece's own shapes and adds its whole area.
+        """
+        up = self.row.up
+        top = max(piece, key=lambda b: (b.y1, b.width))
+        bottom = min(piece, key=lambda b: (b.y0, -b.width))
+        right = max(piece, key=lambda b: (b.x1, b.height))
+        left = min(piece, key=lambda b: (b.x0, -b.height))
+        for grown in (Box(top.x0, top.y1, top.x1, top.y1 + up(missing / top.width)),
+                      Box(bottom.x0, bottom.y0 - up(missing / bottom.width), bottom.x1, bottom.y0),
+                      Box(right.x1, right.y0, right.x1 + up(missing / right.height), right.y1),
+                      Box(left.x0 - up(missing / left.height), left.y0, left.x0, left.y1)):
+            if self.inside_metal2(grown) and self.conflicts(METAL2, grown, net) == frozenset():
+                self.add(METAL2, grown, net)
+                self.changed()
+                return grown
         return None
 
     def route_in_turn(self, nets):

@@ -95,6 +95,19 @@ The pending list is signoff/pending, one row per open item with its key and reas
 5. Add the cell to [library] cells in signoff/icduo.toml with a [[cell]] entry that lists its ports, and delete its `brief:cell:NAME` row from signoff/pending.
 6. Run `make views` and commit lef/NAME.lef with the schematic and the model. CI never runs `make views`, and the sign-off's rebuilt check fails when a committed LEF differs from the one just built.
 
+## Synthesis time
+
+`make benchmark` builds every cell seven times on one core and prints the median. The figures below are from that command on the synthesiser as committed. nsddl_ph was timed while other jobs shared the machine, and the other three cells in a separate run on a quieter one. A cell over its figure is listed in signoff/pending as perf:CELL.
+
+| Cell | Median (s) | Figure (s) |
+|---|---|---|
+| dnor_x1 | 0.24 | |
+| owddl_and2 | 9.05 | 10 |
+| wddl_or2 | 11.34 | 10 |
+| nsddl_ph | 168.6 | 60 |
+
+nsddl_ph spends about 20 s in the GatPoly and Metal1 pass, which stops at its budget of grid states, and about 150 s negotiating in the Metal2 pass.
+
 ## Faults
 
 A fault is a deliberate bug that the sign-off must catch. Each one is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The sign-off applies it to a copy of the project, rebuilds only the cell that the patch acts on (for example `make cells CELLS=dnor_x1`) and requires the named check to fail. tests/test_faults.py also requires every fault that patches icduo/ to change the GDS of at least one cell. Do not apply a fault patch to your working copy.
