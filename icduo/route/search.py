@@ -8,11 +8,13 @@ from dataclasses import dataclass
 
 from .grid import METAL, METAL2, POLY, Grid, RouteError
 
-# Relative costs of a grid step on each layer, of a horizontal Metal2 step and of a via between
-# two layers. Horizontal Metal2 blocks every vertical track that crosses it, so it costs more
-# than vertical.
 @dataclass(frozen=True)
 class Costs:
+    """Relative costs of a grid step on each layer, of a horizontal Metal2 step and of a via
+
+    Horizontal Metal2 blocks every vertical track that crosses it, so it costs more than vertical.
+    """
+
     steps: dict
     across: float
     vias: dict
@@ -38,13 +40,10 @@ HISTORY_COST = 4.0
 class Search(Grid):
     """Cheapest paths between a net's terminals"""
 
-    def __init__(self, *args, greed=1.0, trunks=(), **kwargs):
+    def __init__(self, *args, trunks=(), **kwargs):
         super().__init__(*args, **kwargs)
         self.history = Counter()
         self.trunks = set(trunks)
-
-        # A bound scaled past 1 finds a path sooner that may cost a little more than the cheapest
-        self.greed = greed
 
     def nodes_under(self, layer, box):
         """Grid nodes whose square on layer overlaps the box"""
@@ -108,7 +107,7 @@ class Search(Grid):
             for iy in range(len(ys) - 2, -1, -1):
                 column[iy] = min(column[iy], column[iy + 1] + ys[iy + 1] - ys[iy])
 
-        low = min(costs.steps[layer] for layer in self.layers) * self.greed
+        low = min(costs.steps[layer] for layer in self.layers)
         return lambda node: low * table[node[1]][node[2]]
 
     def search(self, net, sources, goal, targets=(), soft=0.0, window=None):

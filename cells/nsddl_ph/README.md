@@ -114,7 +114,7 @@ The Metal2 of the six nets runs horizontally as well as vertically, because five
 
 Why Metal2 is needed: the row style draws one gate column per slot shared by both rows, with the diffusion rows at fixed heights. At the cut between the latches five or six nets must cross a channel with room for about four Metal1 tracks, and every stage output that joins its nmos and pmos drains in Metal1 closes the channel. The clocked stacks of the C2MOS stages put ck and ckb on the two rows of one gate column, each with its own gate contact beside gates 0.31 um away. An exact CP-SAT model of the row, run apart from the project, found no routing in GatPoly and Metal1 for the flip-flop alone on any placement tried, and the router of this project finds none in those two layers within its budget. sg13g2_dfrbpq_1 gets by with diffusion islands at several heights and GatPoly run sideways under its devices, which the row style does not draw.
 
-In the Metal2 pass the nets whose terminals lie more than 3 um apart are routed first and climb to Metal2 at once, where horizontal Metal2 costs 1.5 times vertical. The other nets are routed in GatPoly and Metal1 where they can, with Metal2 twice as dear as Metal1 vertically and six times horizontally. Where a net's nmos and pmos gates share a column, they are joined with straight GatPoly before routing. The pass skips the rip-up router and negotiates for room at once. The route time is a `make benchmark` figure, given in the README of the repository.
+In the Metal2 pass the nets whose terminals lie more than 3 um apart are routed first and climb to Metal2 at once, where horizontal Metal2 costs 1.5 times vertical. The other nets are routed in GatPoly and Metal1 where they can, with Metal2 twice as dear as Metal1 vertically and six times horizontally. Where a net's nmos and pmos gates share a column, they are joined with straight GatPoly before routing. The pass rips up nothing: at the first net that fails it negotiates for room between all nets. The route time is a `make benchmark` figure, given in the README of the repository.
 
 ## Views
 
