@@ -18,8 +18,8 @@ SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 # Placement candidates, and the effort of each pass over them, first in GatPoly and Metal1 and
 # then with Metal2. The two-layer pass keeps the rip-up and negotiation counts that routed the
 # cells drawn before Metal2 came in, and a count of expanded grid states in all stops a large
-# cell from spending minutes there. wddl_or2 expands 436,000 of them. The Metal2 pass goes
-# straight to negotiation.
+# cell from spending minutes there. wddl_or2 expands 436,000 of them. The Metal2 pass rips up
+# nothing and negotiates from the first net that fails.
 ORDER_LIMIT = 12
 TWO_LAYERS = Budget(states=600_000)
 THREE_LAYERS = Budget(rips=0, rounds=40, states=16_000_000)
