@@ -253,7 +253,10 @@ def orders(fingers, limit=40):
     return found[:limit]
 
 
-# Candidate local orders kept per group, and partial rows kept while groups are strung together
+# Candidate local orders ranked and kept per group, and partial rows kept while groups are strung
+# together. The ranking takes the same number of local orders whatever the number of placements
+# asked for, so that the first placement does not depend on that number.
+GROUP_SIDES = 12
 GROUP_VARIANTS = 3
 BEAM_WIDTH = 150
 
@@ -307,10 +310,10 @@ def groups(fingers):
     return sorted(found.values(), key=lambda group: min(f.name for f in group))
 
 
-def blocks(group, limit):
+def blocks(group):
     """Local orders of one group, each also turned left to right"""
     found = []
-    for side in sides(group, limit)[:GROUP_VARIANTS]:
+    for side in sides(group, GROUP_SIDES)[:GROUP_VARIANTS]:
         block = Block(tuple((kind, tuple(side.slots(kind))) for kind in ("nmos", "pmos")), side.length)
         found += [block, block.flipped()]
     return found
@@ -361,7 +364,7 @@ def joined_at(placed, length, block):
 def strung(fingers, limit):
     """Orders that string the channel-connected groups side by side, cheapest first"""
     parts = groups(fingers)
-    options = [blocks(group, limit) for group in parts]
+    options = [blocks(group) for group in parts]
     nets = [group_nets(group) for group in parts]
     beam = [((), (), 0)]
     for _ in options:

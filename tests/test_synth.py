@@ -196,6 +196,12 @@ def test_dual_rail_cell_routes(row, name):
     assert not [s for s in cell.shapes if s.layer in ("Via1", "Metal2")]
 
 
+def test_first_placement_whatever_the_limit(row):
+    fingers = fold(netlist.read(CASES / "nsddl_ph.spice").devices, row)
+    print("nsddl_ph: the first placement is the same when 1 or 12 placements are asked for")
+    assert orders(fingers, 1)[0] == orders(fingers, 12)[0]
+
+
 def test_nsddl_ph_first_placement_routes(row):
     subckt = netlist.read(CASES / "nsddl_ph.spice")
     print(f"nsddl_ph: {len(subckt.devices)} devices, routing the first placement only")
