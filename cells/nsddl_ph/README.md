@@ -101,7 +101,7 @@ The netlist that `signoff extract signoff/icduo.toml nsddl_ph` writes to build/e
 
 ## Layout
 
-The synthesiser orders the 38 devices (44 fingers) into channel-connected groups placed side by side, with the gaps inside the clocked stacks drawn at the poly pitch (Gat.a + Gat.b = 0.31 um). It cannot route any placement in GatPoly and Metal1, and it stops trying once that pass has expanded its budget of grid states. The Metal2 pass then routes the first placement, which is 14.40 um wide.
+The synthesiser orders the 38 devices (44 fingers) into channel-connected groups placed side by side, with the gaps inside the clocked stacks drawn at the poly pitch (Gat.a + Gat.b = 0.31 um). The GatPoly and Metal1 pass spends its budget of 600,000 grid states on the first placement without routing it, and the Metal2 pass then routes that placement, which is 14.40 um wide.
 
 | Figure | Value |
 |---|---|
