@@ -39,9 +39,12 @@ $(NETLISTS): build/netlist/%.spice:
 
 netlist: $(NETLISTS)
 
-# Layout and LEF of every cell
-cells: venv netlist
-	$(PYTHON) -m icduo.cli build $(CELLS)
+# Layout and LEF of every cell, redrawn when its netlist or the synthesiser changes
+SYNTHESISER := $(wildcard icduo/*.py icduo/route/*.py)
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: build/netlist/%.spice $(SYNTHESISER) $(VENV)/stamp
+	$(PYTHON) -m icduo.cli build $*
+
+cells: $(CELLS:%=build/gds/%.gds)
 
 # Committed views, refreshed on purpose and never by CI
 views: cells
