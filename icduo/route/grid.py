@@ -362,9 +362,6 @@ class Grid:
                     found.append((a, b))
         return found
 
-    def metal2_area(self):
-        return sum(s.box.width * s.box.height for s in self.cell.shapes if s.layer == METAL2)
-
 
 def grid(columns, step, width, snap):
     """Router x positions: every placement column, and points no more than step apart between them"""
