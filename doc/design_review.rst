@@ -89,8 +89,8 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The plan had PRE falling before DIS at the return to precharge. DIS falls first, through !CLK, and leaves PRE = 1 with DIS = 0 for one clock-to-output delay.
      - low
      - The text of the plan is corrected. The state is harmless because OUT is already 0.
-     - benches/phases.sp measures glitch_pct, the highest DIS from each rising CLK edge that starts an evaluation to the following fall. On the nsddl_ph schematic netlist (``make phases``) it is 0.024% at tt and 0.021% at ss. benches/phase_delays.sp measures the return to precharge at tt: DIS falls 198.7 ps and PRE 253.5 ps after the rising CLK edge, so DIS falls first, as the plan says. Both runs are on the schematic, because nsddl_ph is not drawn yet, and the spec row ph_glitch stays in signoff/pending until signoff can judge the extracted cell.
-     - covered on the schematic only
+     - benches/phases.sp measures glitch_pct, the highest DIS from each rising CLK edge that starts an evaluation to the following fall. signoff's bench ``phases`` gives 0.013% at tt and 0.019% at ss on the extracted nsddl_ph, and the row ph_glitch is met. benches/phase_delays.sp measures the return to precharge at tt on the extracted cell (``make phase-delays NETLIST=build/extracted/nsddl_ph.spice``): DIS falls 245.9 ps and PRE 437.1 ps after the rising CLK edge, so DIS falls first, as the plan says.
+     - covered
 
 Cases from the second review of the plan
 ----------------------------------------
