@@ -251,7 +251,7 @@ class Grid:
     # Via1
 
     def via1_shapes(self, x, y):
-        """Via1 with pads that each meet their layer's area rule alone, long along y"""
+        """Via1 with its Metal1 and Metal2 pads, long along y; the Metal1 pad alone meets M1.d"""
         row = self.row
         return (centred(x, y, row.via1, row.via1),
                 centred(x, y, row.via1_metal1[0], row.via1_metal1[1]),
