@@ -53,6 +53,7 @@ class Row:
         self.metal_area = r.dbu_up(r["M1_d"]) * 1000
         self.poly_area = r.dbu_up(r["Gat_e"]) * 1000
         self.active_space = r.dbu_up(r["Act_b"])
+        self.source_extension = r.dbu_up(r["Act_c"])
 
         # Metal2 and Via1
         self.metal2_width = r.dbu_up(r["Mn_a"])
@@ -75,7 +76,6 @@ class Row:
 
         # A Via1 placed on a Metal1 pin keeps Mn_b from every other Metal2
         self.pin_clearance = self.metal2_space + self.up(max(0, self.metal2_width - self.metal_width) / 2)
-        self.source_extension = r.dbu_up(r["Act_c"])
 
         # Contacted gate pitch: a gate, a contact and the two gaps between them
         self.pitch = r.dbu_up(r["Gat_a"] + 2 * r["Cnt_f"] + r["Cnt_a"])

@@ -13,9 +13,6 @@ from .search import Search
 # Cost of crossing another net's wiring in a search for the nets to rip up
 CROSSING_COST = 60.0
 
-# Runs that may be added to one Metal2 piece to meet the area rule
-LENGTHEN_TRIES = 4
-
 # Price of shared room in the first round of negotiation and its growth per round
 NEGOTIATION_START = 20.0
 NEGOTIATION_GROWTH = 1.5
@@ -23,7 +20,7 @@ NEGOTIATION_GROWTH = 1.5
 
 @dataclass(frozen=True)
 class Budget:
-    """Effort of one placement, all by count
+    """Effort of the router, all by count
 
     rips: times one net may be ripped up; rips_per_net: rip-ups in all, per net of the cell;
     rounds: rounds of negotiation; patience: rounds without fewer clashes before giving up;
@@ -243,22 +240,11 @@ class Router(Search):
             self.pad_metal2()
 
     def pad_metal2(self):
-        """Lengthen every Metal2 piece below the area rule, vertically where there is room
-
-        A run added to one end may overlap the piece's own via pads, so the area is counted again
-        after each one.
-        """
+        """Lengthen every Metal2 piece below the area rule, vertically where there is room"""
         for net in sorted({s.net for s in self.cell.shapes if s.layer == METAL2}):
             for piece in self.pieces(METAL2, net):
-                for _ in range(LENGTHEN_TRIES):
-                    missing = self.row.metal2_area - merged_area(piece)
-                    if missing <= 0:
-                        break
-                    grown = self.lengthen(net, piece, missing)
-                    if grown is None:
-                        break
-                    piece.append(grown)
-                if merged_area(piece) < self.row.metal2_area:
+                missing = self.row.metal2_area - merged_area(piece)
+                if missing > 0 and self.lengthen(net, piece, missing) is None:
                     raise RouteError(net, f": a Metal2 piece at {piece[0]} has no room to meet M2.d")
 
     def pieces(self, layer, net):
