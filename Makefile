@@ -11,11 +11,13 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 # Cells of the library; a schematic joins the list once its layout is drawn clean
 CELLS := dnor_x1 nsddl_ph owddl_and2 wddl_or2
+# PDK cells that the energy bench simulates beside them
+KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1
 # Every schematic is netlisted, drawn or not, for the benches and tests that simulate it
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells extract views check test signoff benchmark phases phase-delays reset-timing clean
+.PHONY: all venv netlist cells extract views check test signoff benchmark energy phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -51,9 +53,9 @@ views: cells
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-# Extracted netlists of the library cells, which the project's own benches and tests simulate
+# Extracted netlists of the library cells and the PDK cells, which the project's own benches and tests simulate
 extract: cells
-	signoff extract signoff/icduo.toml
+	signoff extract signoff/icduo.toml $(CELLS) $(KIT_CELLS)
 
 test: cells extract
 	$(PYTHON) -m pytest -v
@@ -66,6 +68,20 @@ check: test signoff
 # Synthesiser run time, median of several builds
 benchmark: venv netlist
 	$(PYTHON) -m icduo.benchmark --runs 7 $(CELLS)
+
+# Energy bench at the CI corners through signoff, with bar charts under build/energy, never run by CI
+ENERGY_RUNS := build/signoff/icduo.sim.energy/spec/energy
+$(VENV)/chart-stamp: $(VENV)/stamp
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check "matplotlib>=3.7"
+	touch $@
+
+# signoff sim exits with 1 while any energy row is missed or not measured, such as the
+# stretch rows and the nsddl_and2 rows, so the charts are drawn whenever both corners wrote their report.
+energy: cells $(VENV)/chart-stamp
+	signoff sim signoff/icduo.toml energy || echo "energy: signoff sim exited with $$?, see the rows above"
+	$(PYTHON) -m icduo.measure.energy_chart --out build/energy $(ENERGY_RUNS)/tt/energy.json $(ENERGY_RUNS)/ss/energy.json
+	cat $(ENERGY_RUNS)/tt/energy.md $(ENERGY_RUNS)/ss/energy.md > build/energy/energy.md
+	@echo "energy: tables in build/energy/energy.md, charts in build/energy/tt and build/energy/ss"
 
 # nsddl_ph netlist of the three targets below, such as build/extracted/nsddl_ph.spice
 NETLIST ?=
