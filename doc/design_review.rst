@@ -64,15 +64,15 @@ This is the project's record of the 13 findings of the design review of the icdu
    * - 9
      - Energy figures depend on the maximum time step of the transient run, and the oWDDL search would partly optimise integration error.
      - medium
-     - The energy bench and the search use a 10 ps maximum step. A second run at reltol 1e-4 must agree within 0.05 fJ per transition.
-     - the project's own test of the energy bench
-     - not built yet (the energy bench is pending)
+     - The energy bench and the search use a 10 ps maximum step. Because the step, not reltol, sets the time grid at 10 ps, the accuracy check is a rerun at a 5 ps step, with every E_k within 0.05 fJ.
+     - tests/test_energy_checks.py reruns the NSDDL AND at matched load at tt at a 5 ps step. The largest shift of an E_k was -0.0028 fJ and the NSD moved from 1.6985% to 1.6976% (doc/energy.md, run of 2026-12-20). The oWDDL search is not built yet.
+     - covered for the energy bench, open for the search (issue 9)
    * - 10
      - Not every inner node of the NSDDL AND assembled from kit gates moves once per cycle. The nmos stack node of the NAND2 charges only for (A, B) = (1, 0) and the pmos stack node of the NOR2 only for (0, 1), which sets an NSD floor of about 2% in the plan's schematic simulation. The 10x ratio alone is then met by WDDL from kit cells too and does not show the advantage of NSDDL.
      - low
      - The floor is stated in the plan. nsddl_and2 balances its stack nodes, and a spec row requires its NSD at u15 to be at most half of that of owddl_and2.
-     - spec rows nsddl_and2_vs_owddl_u15 and the NSDDL ratios of the energy bench
-     - not built yet
+     - The energy bench (signoff bench ``energy``, doc/energy.md) measures the release 1 assembly on extracted cells. E_k is 2.2 fJ higher in the four transitions into (A, B) = (1, 0), where a probe run read the NAND2 stack node at 0.87 V, and the NSD of E_k is 1.70% at tt and 1.54% at ss. The ratio rows, from E_k + Ein_k, read 387 to 399 at tt and 498 to 514 at ss. nsddl_and2_vs_owddl_u15 waits for nsddl_and2.
+     - covered for the assembly, open for nsddl_and2 (release 2)
    * - 11
      - Release 2 CI runs past its 60 minutes. The setup and hold tables of a flip-flop are expensive, and Liberty alone can take most of the budget on 2 cores.
      - medium
@@ -128,8 +128,8 @@ Findings of the review of the changed plan
      - The input pair row is small-signal at the spacer, where the nmos gates are off. The charge that a driver pays for one rising input depends on the other input through Miller charge, so the input charge of a WDDL cell carries data that E_k does not see.
      - high
      - The energy study adds Ein_k, the charge that the input sources deliver, and the binding ratio rows and the oWDDL search use E_k + Ein_k. The small-signal input row stays as a guard.
-     - the energy bench and its cross-check of Ein_k against the input's gate capacitance, and the oWDDL search report
-     - not built yet (energy bench, issue 8, and the oWDDL search, issue 9)
+     - The energy bench gives every figure for E_k and for E_k + Ein_k, and the ratio rows use the latter. With the input charge the NSD of the WDDL pair of PDK cells at matched load rises from 1.51% to 1.85% at tt. tests/test_energy_checks.py compares Ein_k of A rising in sr_nand2 (2.767 fJ) with the charge of an AC run of C_A from 0 to VDD (2.786 fJ). The oWDDL search is not built yet.
+     - covered for the energy bench, open for the search (issue 9)
    * - 15
      - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
      - medium
@@ -140,8 +140,8 @@ Findings of the review of the changed plan
      - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
      - medium
      - Each energy design and load case runs as its own ngspice process, and measured minutes replace the estimates as each part lands.
-     - .ci/run prints the minutes of each step
-     - not built yet for the energy bench (issue 8)
+     - Each design and load case of the energy bench is its own ngspice process with one thread (14 per corner), started by the bench's post-processing beside signoff's run of the deck. At tt on 8 cores the runs took 9 to 25 s each and the three NSDDL runs, which hold nsddl_ph, about 82 s. .ci/run prints the minutes of each step.
+     - covered for the energy bench
    * - 17
      - nsddl_and2 under the logic check with ``precharge = "!PRE"`` lets inputs rise while PRE = 1, but NSDDL inputs come from DNORs and only fall in evaluation, so the model gives a 1 that the DNOR cannot restore.
      - medium

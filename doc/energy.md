@@ -1,0 +1,231 @@
+# Energy per transition
+
+This report repeats the energy study of Tables 2.5.1 and 2.5.2 of the report "Research of signal emanation from contemporary electronic circuits" (task 2.5, section on the NSDDL method) on the extracted cells of icduo and on extracted PDK cells. It shows how much of the data reaches the supply current of each design.
+
+## Bench
+
+Every design sits on its own supply source and is simulated from the netlists that `signoff extract` writes, the PDK cells (sg13g2_and2_1, sg13g2_nand2_1, sg13g2_or2_1 and sg13g2_nor2_1) included. Each design and load case is a separate ngspice process with one thread. benches/energy.sp holds all six designs, and its case line (`.param design=N imbalance=D`) picks one. signoff runs the deck as written (sr_nand2 at matched load), and `python3 -m icduo.measure.energy` then runs the other 13 cases beside it from the same staged deck.
+
+| Design | Cells | Output load |
+|---|---|---|
+| sr_and2 | sg13g2_and2_1 | C0 on X |
+| sr_nand2 | sg13g2_nand2_1 | C0 on Y |
+| scwddl_and2 | sg13g2_and2_1 on the true rail, sg13g2_or2_1 on the false rail | Ct on YT, Cf on YF |
+| owddl_and2 | owddl_and2 | Ct, Cf |
+| wddl_or2 | wddl_or2 | Ct, Cf |
+| nsddl | sg13g2_nand2_1 (AT, BT) and sg13g2_nor2_1 (AF, BF), each into a dnor_x1, PRE and DIS from an nsddl_ph on a supply of its own | Ct, Cf |
+
+C0 is 10 fF. The load cases are matched (Ct = Cf = C0), u05 and u15, with Ct = C0 and Cf = (1 - d) C0 for d = 0.05 and 0.15. The bench clock has a 20 ns period, so a data cycle of 40 ns holds 20 ns of precharge, 10 ns of evaluation and 10 ns of discharge. RESET_B of the nsddl_ph is released at the falling clock edge at 10 ns. Cycle c runs from 40c ns. The inputs are ideal sources with 1 ns edges that start 1 ns after the clock edge of their phase:
+
+| Style | Inputs |
+|---|---|
+| single-rail | move from the previous vector to the next at 40c + 1 ns |
+| WDDL | (0, 0) in precharge, the data from 40c + 21 ns until 40(c + 1) + 1 ns |
+| NSDDL | (1, 1) from 40c + 1 ns, the rail that carries 0 falls at 40c + 21 ns and the other at 40c + 31 ns |
+
+The walk of (A, B) is fixed, because a floating stack node carries its charge from one cycle into the next. After a warm-up cycle of 11 the cycles take 00, 00, 01, 01, 00, 10, 01, 10, 10, 00, 11, 01, 11, 10, 11, 11, 00, a de Bruijn sequence. Cycles 2 to 17 are measured, and each holds one of the 16 ordered transitions once. The transient runs with a maximum step of 10 ps.
+
+| Figure | Definition |
+|---|---|
+| E_k | VDD times the charge that the design's own supply delivers in the cycle of transition k |
+| Ein_k | VDD times the charge that the input sources deliver while each input is pulled up, from the start of its rise to the start of its fall, which a CMOS driver on the same supply would draw |
+| Eav | mean of the 16 values |
+| maxdev | largest \|E_k - Eav\| / Eav |
+| sigma | population standard deviation (divided by 16) |
+| NSD | sigma / Eav |
+| nsddl_ratio_LOAD | lower NSD of sr_and2 and sr_nand2 over the NSD of nsddl at that load, from E_k + Ein_k |
+| owddl_gain_matched | NSD of scwddl_and2 over NSD of owddl_and2, from E_k |
+
+Note that Ein_k counts charge that flows back into a held-high input as negative, because a CMOS driver with its pull-up on returns it to the supply.
+
+## Running it
+
+`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores.
+
+## Results at tt (1.2 V, 27 C)
+
+E_k, matched load, tt
+
+| Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|---|---|
+| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.92 | 27.71 | 56.59 |
+| maxdev (%) | 251.03 | 429.06 | 2.46 | 2.84 | 3.10 | 3.08 |
+| sigma (fJ) | 7.152 | 8.240 | 0.419 | 0.446 | 0.455 | 0.961 |
+| NSD (%) | 131.784 | 198.413 | 1.506 | 1.596 | 1.641 | 1.699 |
+
+E_k, u05 load, tt
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 27.27 | 27.37 | 27.53 | 55.86 |
+| maxdev (%) | 3.98 | 4.18 | 4.41 | 3.12 |
+| sigma (fJ) | 0.495 | 0.535 | 0.586 | 0.961 |
+| NSD (%) | 1.814 | 1.955 | 2.130 | 1.720 |
+
+E_k, u15 load, tt
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 26.18 | 26.29 | 27.16 | 54.41 |
+| maxdev (%) | 8.28 | 8.47 | 8.45 | 3.20 |
+| sigma (fJ) | 0.985 | 1.024 | 1.098 | 0.961 |
+| NSD (%) | 3.763 | 3.897 | 4.040 | 1.766 |
+
+E_k + Ein_k, matched load, tt
+
+| Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|---|---|
+| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.45 | 34.20 | 73.26 |
+| maxdev (%) | 251.29 | 259.13 | 3.49 | 4.46 | 4.03 | 0.66 |
+| sigma (fJ) | 8.806 | 7.234 | 0.641 | 0.653 | 0.618 | 0.217 |
+| NSD (%) | 123.320 | 118.241 | 1.851 | 1.894 | 1.808 | 0.296 |
+
+E_k + Ein_k, u05 load, tt
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 34.09 | 33.91 | 34.02 | 72.53 |
+| maxdev (%) | 5.13 | 6.13 | 3.37 | 0.67 |
+| sigma (fJ) | 0.894 | 0.879 | 0.559 | 0.217 |
+| NSD (%) | 2.622 | 2.593 | 1.644 | 0.299 |
+
+E_k + Ein_k, u15 load, tt
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 33.01 | 32.82 | 33.65 | 71.08 |
+| maxdev (%) | 8.58 | 9.63 | 5.37 | 0.68 |
+| sigma (fJ) | 1.471 | 1.434 | 0.872 | 0.217 |
+| NSD (%) | 4.456 | 4.368 | 2.590 | 0.305 |
+
+## Results at ss (1.08 V, 125 C)
+
+E_k, matched load, ss
+
+| Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|---|---|
+| Eav (fJ) | 4.18 | 3.16 | 21.70 | 21.78 | 21.60 | 43.32 |
+| maxdev (%) | 257.80 | 444.17 | 2.57 | 3.19 | 3.49 | 2.78 |
+| sigma (fJ) | 5.634 | 6.469 | 0.360 | 0.373 | 0.382 | 0.668 |
+| NSD (%) | 134.707 | 204.755 | 1.661 | 1.714 | 1.770 | 1.542 |
+
+E_k, u05 load, ss
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 21.25 | 21.33 | 21.46 | 42.74 |
+| maxdev (%) | 4.56 | 5.07 | 4.21 | 2.82 |
+| sigma (fJ) | 0.433 | 0.459 | 0.478 | 0.668 |
+| NSD (%) | 2.037 | 2.151 | 2.227 | 1.563 |
+
+E_k, u15 load, ss
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 20.37 | 20.45 | 21.16 | 41.56 |
+| maxdev (%) | 9.07 | 9.58 | 8.37 | 2.90 |
+| sigma (fJ) | 0.831 | 0.861 | 0.884 | 0.668 |
+| NSD (%) | 4.080 | 4.210 | 4.175 | 1.607 |
+
+E_k + Ein_k, matched load, ss
+
+| Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|---|---|
+| Eav (fJ) | 5.52 | 4.69 | 27.04 | 26.89 | 26.68 | 56.34 |
+| maxdev (%) | 260.21 | 266.26 | 3.88 | 5.11 | 4.70 | 0.53 |
+| sigma (fJ) | 6.953 | 5.654 | 0.542 | 0.552 | 0.515 | 0.132 |
+| NSD (%) | 125.844 | 120.441 | 2.006 | 2.052 | 1.932 | 0.234 |
+
+E_k + Ein_k, u05 load, ss
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 26.60 | 26.44 | 26.53 | 55.76 |
+| maxdev (%) | 5.60 | 6.85 | 3.74 | 0.54 |
+| sigma (fJ) | 0.745 | 0.735 | 0.466 | 0.132 |
+| NSD (%) | 2.801 | 2.779 | 1.755 | 0.237 |
+
+E_k + Ein_k, u15 load, ss
+
+| Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
+|---|---|---|---|---|
+| Eav (fJ) | 25.71 | 25.56 | 26.23 | 54.58 |
+| maxdev (%) | 9.20 | 10.52 | 5.29 | 0.55 |
+| sigma (fJ) | 1.211 | 1.183 | 0.712 | 0.132 |
+| NSD (%) | 4.708 | 4.629 | 2.714 | 0.242 |
+
+## Figures of the specification
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| nsddl_ratio_matched | 398.9 | 514.3 | at least 10 |
+| nsddl_ratio_u05 | 395.0 | 509.0 | at least 10 |
+| nsddl_ratio_u15 | 387.3 | 498.3 | at least 10 |
+| nsddl_nsd_matched_pct | 1.699 | 1.542 | at most 0.91 (stretch) |
+| owddl_and2_nsd_matched_pct | 1.596 | 1.714 | at most 1.14 (stretch) |
+| owddl_gain_matched | 0.943 | 0.969 | at least 3 (stretch) |
+
+The three binding ratio rows are met at both corners. The three stretch rows, which compare with the report's figures and use E_k alone, are missed. The rows of nsddl_and2 stay open until that cell is drawn.
+
+## NSDDL AND at matched load
+
+E_k of every transition, in fJ, with its deviation from Eav in %:
+
+| Transition | tt | ss |
+|---|---|---|
+| 00-00 | 56.10 (-0.9) | 43.00 (-0.7) |
+| 00-01 | 56.17 (-0.7) | 42.95 (-0.9) |
+| 01-01 | 56.16 (-0.7) | 42.96 (-0.8) |
+| 01-00 | 56.10 (-0.9) | 43.01 (-0.7) |
+| 00-10 | 58.31 (+3.0) | 44.51 (+2.7) |
+| 10-01 | 55.85 (-1.3) | 42.78 (-1.3) |
+| 01-10 | 58.31 (+3.0) | 44.51 (+2.7) |
+| 10-10 | 57.99 (+2.5) | 44.34 (+2.3) |
+| 10-00 | 55.78 (-1.4) | 42.83 (-1.1) |
+| 00-11 | 56.08 (-0.9) | 42.98 (-0.8) |
+| 11-01 | 56.19 (-0.7) | 42.97 (-0.8) |
+| 01-11 | 56.07 (-0.9) | 42.99 (-0.8) |
+| 11-10 | 58.33 (+3.1) | 44.53 (+2.8) |
+| 10-11 | 55.76 (-1.5) | 42.81 (-1.2) |
+| 11-11 | 56.10 (-0.9) | 43.00 (-0.7) |
+| 11-00 | 56.12 (-0.8) | 43.02 (-0.7) |
+
+## Where the deviation comes from
+
+In the single-rail designs E_k follows the output. sr_nand2 draws 20 to 22 fJ when Y rises (from 11) and between -1.8 and 2.4 fJ otherwise. sr_and2 draws 17 to 19 fJ when X rises and 8.6 to 10.2 fJ when it falls, because the inner NAND2 output then rises. A transition in which no input changes draws under 0.03 fJ in both. Negative values come from a rising input that couples charge onto the held-high output, which the pull-up returns to the supply.
+
+In the NSDDL AND, E_k is 2.2 fJ higher (3% at tt) in the four transitions into (A, B) = (1, 0) and 0.3 fJ lower in the three transitions out of it. These set maxdev and most of sigma. With A = 1 and B = 0 in evaluation, the top nmos of sg13g2_nand2_1 stays on while its output rises, so the stack node between the two nmos charges. A separate probe run of this case at tt, which saved that node and is not part of the bench, read it at 0.87 V at the end of evaluation for the four transitions into (1, 0) and at 0.00 or -0.16 V for all others. It keeps the charge through discharge and loses it in the next precharge. This is the floor of the release 1 assembly that the plan describes. nsddl_and2 is to balance its stack nodes. Each output and each gate output charges once per cycle, so sigma is the same at all three loads (0.961 fJ at tt, 0.668 fJ at ss) and only Eav falls with Cf. The same stack node also sets Ein_k. While AT is held high, the nmos on AT turns off as its source and drain rise, and its gate charge returns to the AT source. In the transitions into (1, 0), Ein_k is about 1.75 fJ lower, and in those out of it about 0.45 fJ higher, which cancels most of the spread of E_k, so the NSD of E_k + Ein_k is 0.30% at tt against 1.70% for E_k.
+
+In the WDDL designs at matched load, E_k depends mostly on the vector of the previous cycle, whose rails fall in the precharge of the measured one. At tt the mean E_k after 01 is 0.57 fJ above Eav in scwddl_and2 and 0.61 fJ in wddl_or2, and after 10 it is 0.61 fJ above in owddl_and2. Under imbalance the new vector takes over, because its rail charges Ct or Cf. At u15 the transitions into 11 of the two AND designs are 1.6 fJ above Eav, and the transitions into 00 of wddl_or2 are 1.7 fJ below it, so their NSD of E_k grows from about 1.6% to about 4%. The NSD of the NSDDL AND does not change with the load, as in Fig. 2.5.6 of the report. With the input charge counted, the three WDDL designs reach 1.8 to 1.9% at tt, because only one rail of each input pair rises in a cycle and its Miller charge depends on the other input.
+
+owddl_and2 still has its first sizes. Its NSD is no better than that of the WDDL pair of PDK cells, so owddl_gain_matched is 0.94 at tt, against about 3 in the report. The size search is separate work.
+
+## Cross-checks
+
+tests/test_energy_checks.py runs four checks at tt on the extracted netlists. The figures below are from its run on 2026-12-20 (`.venv/bin/python -m pytest -s tests/test_energy_checks.py`).
+
+| Check | Bench | Second figure | Band |
+|---|---|---|---|
+| sr_nand2 11 to 01, Y rises | 20.03 fJ | (C0 + C_Y) VDD^2 = 16.64 fJ, with C_Y = 1.553 fF of capacitors and drain junctions on Y | -10% to +40% |
+| nsddl matched at a 5 ps step | E_k at 10 ps | largest shift -0.0028 fJ, NSD 1.6985% to 1.6976% | 0.05 fJ per E_k |
+| no input change, sr_and2 and sr_nand2 | 0.002 to 0.026 fJ | at most 0.15% of the smallest output rise | under 10% |
+| Ein_k of A rising in sr_nand2 00 to 10 | 2.767 fJ | Q VDD = 2.786 fJ from an AC run of C_A at 13 levels of A | within 10% |
+
+The hand figure for the output rise leaves out the gate overlap and channel charge of the devices on A, which the falling A draws through the supply and Y, and the short-circuit current of the 1 ns edge. That is why the bench reads 20% above it.
+
+## Conditions against the report
+
+| Item | Report | Here |
+|---|---|---|
+| Process | TSMC 0.35 um | IHP SG13G2, sg13_lv devices at L = 0.13 um |
+| Supply | 3.3 V | 1.2 V (tt), 1.08 V (ss) |
+| Temperature | 300 K | 27 C (tt), 125 C (ss) |
+| Corners | nominal | tt and ss models |
+| Netlists | Calibre extraction, ELDO | Magic extraction through `signoff extract`, ngspice 45 |
+| Input edges | 1 ns | 1 ns |
+| Load | Ct/Cf = 1, 5% and 15% | C0 = 10 fF, matched, u05 and u15 |
+| NSDDL AND | one cell | sg13g2_nand2_1 and sg13g2_nor2_1 into two dnor_x1 (release 1 assembly) |
+| Energies | E_k | E_k, and E_k + Ein_k for the binding rows |
+| Clock and phases | not stated | 20 ns clock, 40 ns data cycle, PRE and DIS from nsddl_ph |
+
+The report gives energies in pJ at 3.3 V on 0.35 um cells, and these are in fJ, so only the relative figures (maxdev, NSD and the ratios) compare.
