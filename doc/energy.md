@@ -217,7 +217,7 @@ The hand figure for the output rise leaves out the gate overlap and channel char
 
 | Item | Report | Here |
 |---|---|---|
-| Process | TSMC 0.35 um | IHP SG13G2, sg13_lv devices at L = 0.13 um |
+| Process | the report's 0.35 um process | IHP SG13G2, sg13_lv devices at L = 0.13 um |
 | Supply | 3.3 V | 1.2 V (tt), 1.08 V (ss) |
 | Temperature | 300 K | 27 C (tt), 125 C (ss) |
 | Corners | nominal | tt and ss models |
