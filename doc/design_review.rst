@@ -140,7 +140,7 @@ Findings of the review of the changed plan
      - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
      - medium
      - Each energy design and load case runs as its own ngspice process, and measured minutes replace the estimates as each part lands.
-     - Each design and load case of the energy bench is its own ngspice process with one thread (14 per corner), started by the bench's post-processing beside signoff's run of the deck. At tt on 8 cores the runs took 9 to 25 s each and the three NSDDL runs, which hold nsddl_ph, about 82 s. .ci/run prints the minutes of each step.
+     - Each design and load case of the energy bench is its own ngspice process with one thread (14 per corner), started by the bench's post-processing beside signoff's run of the deck. At tt on 8 cores the runs took 9 to 25 s each and the three NSDDL runs, which hold nsddl_ph, about 82 s. .ci/run prints the minutes of each step. On a fresh clone limited to 2 cores with taskset on 2026-12-20, .ci/run took 35.2 minutes (make 4.0, make check 31.1), and signoff's spec check, which holds the energy bench, took 589 s.
      - covered for the energy bench
    * - 17
      - nsddl_and2 under the logic check with ``precharge = "!PRE"`` lets inputs rise while PRE = 1, but NSDDL inputs come from DNORs and only fall in evaluation, so the model gives a 1 that the DNOR cannot restore.
