@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,15 +15,11 @@ VDD = 1.2
 
 
 def limits():
-    with open(ngspice.LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    return {row["figure"].removeprefix("energy."): row for row in rows
-            if row["figure"].startswith("energy.")}
+    return ngspice.spec_rows("energy")
 
 
 def within(name, value):
-    row = limits()[name]
-    return row.get("min", value) <= value <= row.get("max", value)
+    return ngspice.within(limits()[name], value)
 
 
 def expect_error(function, *fragments):

@@ -109,6 +109,36 @@ def test_garbled_corners(tmp_path):
     expect_error(lambda: ngspice.corners(path), "no corners")
 
 
+def test_spec_rows():
+    print("the energy rows of the locked limits, by figure name without the bench")
+    rows = ngspice.spec_rows("energy")
+    assert rows["nsddl_ratio_matched"]["min"] == 10
+    assert all(not name.startswith("energy.") for name in rows)
+    assert not set(rows) & set(ngspice.spec_rows("phases"))
+
+
+@pytest.mark.parametrize("text", ['kind = "cells"\n', "[[spec]\n", '[[spec]]\nname = "x"\n'])
+def test_garbled_spec_rows(tmp_path, text):
+    print(f"a limits file {text!r} gives no rows")
+    path = tmp_path / "limits.toml"
+    path.write_text(text, encoding="utf-8")
+    expect_error(lambda: ngspice.spec_rows("energy", path), "no spec rows")
+
+
+def test_missing_spec_rows(tmp_path):
+    expect_error(lambda: ngspice.spec_rows("energy", tmp_path / "limits.toml"), "no spec rows")
+
+
+@pytest.mark.parametrize("row, value, inside", [
+    ({"min": 10}, 10.001, True), ({"min": 10}, 9.999, False),
+    ({"max": 0.91}, 0.909, True), ({"max": 0.91}, 0.911, False),
+    ({"min": 1, "max": 2}, 0.999, False), ({"min": 1, "max": 2}, 2.001, False),
+])
+def test_within(row, value, inside):
+    print(f"{value} against {row}")
+    assert ngspice.within(row, value) == inside
+
+
 def test_ic_on_missing_net(tmp_path):
     print("an .ic on a net that the circuit lacks voids the run, although ngspice goes on")
     deck = write_deck(tmp_path, DECK.replace(".control", ".ic v(x1.b)=0.2\n.control"))

@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
@@ -29,15 +28,11 @@ DELAYS = {"pre_rise": 280e-12, "dis_rise": 230e-12, "dis_fall": 200e-12, "pre_fa
 
 
 def limits():
-    with open(ROOT / "signoff" / "icduo.limits.toml", "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    return {row["figure"].removeprefix("phases."): row for row in rows
-            if row["figure"].startswith("phases.")}
+    return ngspice.spec_rows("phases")
 
 
 def within(name, value):
-    row = limits()[name]
-    return row.get("min", value) <= value <= row.get("max", value)
+    return ngspice.within(limits()[name], value)
 
 
 def ramps(transitions, stop=STOP, start=0.0):

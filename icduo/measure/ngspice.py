@@ -45,6 +45,22 @@ def corners(path=LIMITS, error=NgspiceError):
         raise error(f"no corners can be read from {path}: {problem!r}") from None
 
 
+def spec_rows(bench, path=LIMITS, error=NgspiceError):
+    """Rows of the locked specification whose figures a bench prints, by figure name"""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+        return {row["figure"].removeprefix(f"{bench}."): row for row in rows
+                if row["figure"].startswith(f"{bench}.")}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as problem:
+        raise error(f"no spec rows can be read from {path}: {problem!r}") from None
+
+
+def within(row, value):
+    """Whether a value meets a spec row's min and max"""
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
 def header(corner):
     """Models, supply and temperature of a corner, as the lines of an include file"""
     return (f"* {corner.name} corner\n"
