@@ -1,4 +1,4 @@
-"""Output pair balance bench"""
+"""Output and input pair balance bench"""
 
 import argparse
 import math
@@ -71,7 +71,22 @@ def read_ports(text, cell):
         raise BalanceError(f".subckt {cell} lacks the ports {' '.join(missing)}")
     if len(ports) == len(OUTPUTS + SUPPLIES):
         raise BalanceError(f".subckt {cell} has no input port")
+    input_pairs(ports)
     return ports
+
+
+def input_pairs(ports):
+    """Return the (true, false) rail pairs of the input ports, such as (AT, AF)."""
+    inputs = [port.upper() for port in ports if port.upper() not in OUTPUTS + SUPPLIES]
+    pairs = []
+    for port in inputs:
+        if port.endswith("T") and port[:-1] + "F" in inputs:
+            pairs.append((port, port[:-1] + "F"))
+    paired = {port for pair in pairs for port in pair}
+    lone = [port for port in inputs if port not in paired]
+    if lone:
+        raise BalanceError(f"the inputs {' '.join(lone)} have no true or false twin")
+    return pairs
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -111,11 +126,13 @@ def check_values(text, cell):
 
 
 def write_deck(cell, ports, header, netlist, vdd):
-    """Return the AC deck that drives one output at a time at the spacer."""
+    """Return the AC deck that drives one output or input at a time at the spacer."""
     level = SPACER[cell] * vdd
     nodes = [port.lower() for port in ports]
+    driven = [node for node in nodes if node.upper() not in SUPPLIES]
+    driven.sort(key=lambda node: node.upper() not in OUTPUTS)
     lines = [
-        f"* {cell} output capacitance at the spacer, {vdd:g} V",
+        f"* {cell} output and input capacitance at the spacer, {vdd:g} V",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f"xdut {' '.join(nodes)} {cell}",
@@ -123,46 +140,40 @@ def write_deck(cell, ports, header, netlist, vdd):
         "vvss vss 0 0",
     ]
 
-    # Hold every input at the spacer
-    for node in nodes:
-        if node.upper() not in OUTPUTS + SUPPLIES:
-            lines.append(f"v{node} {node} 0 {level:g}")
+    # Hold every output and input at the spacer
+    # The nets that carry no AC are held by AC-free sources, so the coupling between
+    # two of them counts on both, as it does when one rail switches and the other stays.
+    for node in driven:
+        lines.append(f"v{node} {node} 0 dc {level:g} ac 0")
 
-    # Drive one output at a time
-    # The other output is held by an AC-free source, so the YT-YF coupling counts on
-    # both outputs, as it does when one rail switches and the other stays.
-    lines += [
-        f"vyt yt 0 dc {level:g} ac {AMPLITUDE:g}",
-        f"vyf yf 0 dc {level:g} ac 0",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "let im_yt = imag(i(vyt))",
-        "print im_yt",
-        "alter @vyt[acmag] = 0",
-        f"alter @vyf[acmag] = {AMPLITUDE:g}",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "let im_yf = imag(i(vyf))",
-        "print im_yf",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    # Drive one net at a time
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    previous = None
+    for node in driven:
+        if previous:
+            lines.append(f"alter @v{previous}[acmag] = 0")
+        lines += [
+            f"alter @v{node}[acmag] = {AMPLITUDE:g}",
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let im_{node} = imag(i(v{node}))",
+            f"print im_{node}",
+        ]
+        previous = node
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-CURRENT_LINE = re.compile(r"\s*(im_y[tf])\s*=(.*)", re.IGNORECASE)
+CURRENT_LINE = re.compile(r"\s*im_(\w+)\s*=(.*)", re.IGNORECASE)
 
 
-def parse_currents(log):
-    """Return the imaginary part of each output source's current, in A."""
+def parse_currents(log, nets=OUTPUTS):
+    """Return the imaginary part of each driven net's source current, in A."""
     pairs = []
     for line in log.splitlines():
         match = CURRENT_LINE.fullmatch(line)
         if match:
-            pairs.append((match.group(1)[3:].upper(), match.group(2)))
-    return read_values(pairs, OUTPUTS, BalanceError, "current for")
+            pairs.append((match.group(1).upper(), match.group(2)))
+    return read_values(pairs, nets, BalanceError, "current for")
 
 
 def capacitance(imaginary, frequency=FREQUENCY, amplitude=AMPLITUDE):
@@ -181,18 +192,33 @@ def mismatch_pct(c_yt, c_yf):
     return 100 * abs(c_yt - c_yf) / max(c_yt, c_yf)
 
 
-def read_figures(log):
-    """Return the figures of a bench run from its ngspice log."""
+def read_figures(log, pairs=()):
+    """Return the figures of a bench run from its ngspice log.
+
+    input_mismatch_pct is the worst of the input pairs.
+    """
     errors = log_errors(log)
     if errors:
         raise BalanceError(f"ngspice reported {errors[0]!r}")
-    currents = parse_currents(log)
-    c_yt, c_yf = (capacitance(currents[output]) for output in OUTPUTS)
-    return {
-        "c_yt_ff": c_yt * 1e15,
-        "c_yf_ff": c_yf * 1e15,
-        "mismatch_pct": mismatch_pct(c_yt, c_yf),
+    inputs = tuple(port for pair in pairs for port in pair)
+    currents = parse_currents(log, OUTPUTS + inputs)
+    values = {net: capacitance(currents[net]) for net in OUTPUTS + inputs}
+    found = {
+        "c_yt_ff": values["YT"] * 1e15,
+        "c_yf_ff": values["YF"] * 1e15,
+        "mismatch_pct": mismatch_pct(values["YT"], values["YF"]),
     }
+    for net in inputs:
+        found[f"c_{net.lower()}_ff"] = values[net] * 1e15
+    if pairs:
+        found["input_mismatch_pct"] = worst_pair(pairs, values)[1]
+    return found
+
+
+def worst_pair(pairs, values):
+    """Return the input pair with the largest mismatch and that mismatch."""
+    worst = max(pairs, key=lambda pair: mismatch_pct(values[pair[0]], values[pair[1]]))
+    return worst, mismatch_pct(values[worst[0]], values[worst[1]])
 
 
 def run(cell, netlist, header, vdd, folder):
@@ -218,7 +244,7 @@ def run(cell, netlist, header, vdd, folder):
 
     # Read the figures
     try:
-        return read_figures(log)
+        return read_figures(log, input_pairs(ports))
     except BalanceError as error:
         raise BalanceError(f"{error}, see {folder / 'balance.log'}") from None
 
@@ -362,7 +388,7 @@ def net_capacitance(text, cell, net, junctions):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m icduo.measure.balance",
-        description="Capacitance of YT and YF of a dual-rail cell at the spacer, from its "
+        description="Capacitance of the outputs and of each input rail of a dual-rail cell at the spacer, from its "
                     "extracted netlist. Each option defaults to the SIGNOFF_ variable that "
                     "signoff sets.")
     parser.add_argument("cell")

@@ -61,7 +61,7 @@ The widths are those of the PDK's own cells, read from `libs.ref/sg13g2_stdcell/
 
 Note that `sg13g2_or2_1` has its A pmos at VDD and its B pmos next to the output. wddl_or2 has the A pmos next to NT, with the same widths.
 
-The input pairs are not balanced at these widths. AT drives 1.39 um of gate width (0.55 + 0.84) and AF drives 1.48 um (0.64 + 0.84), and BT and BF differ in the same way. AF and BF therefore load their driver more than AT and BT.
+The gate widths of the input pairs differ. AT drives 1.39 um of gate width (0.55 + 0.84) and AF drives 1.48 um (0.64 + 0.84), and BT and BF differ in the same way. The wiring of the drawn cell makes up most of the difference, so each pair of the extracted cell is within the 3% limit of the input row (see below) without a change of width. The cell keeps these ordinary sizes.
 
 ## Views
 
@@ -72,8 +72,24 @@ The input pairs are not balanced at these widths. AT drives 1.39 um of gate widt
 | `build/gds/wddl_or2.gds` | layout drawn by `icduo build wddl_or2` (not committed) |
 | `lef/wddl_or2.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
-The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF. `signoff run signoff/icduo.toml` measured an output mismatch of 0.049% at tt and at ss with the balance bench (0.0491% and 0.0486%) (`python3 -m icduo.measure.balance wddl_or2` on the extracted netlist), against a limit of 3%.
+The layout is 5.28 um wide (11 sites), so its area is 19.96 um2. The true rail sits on the left and the false rail is its mirror image on the right, and an empty slot separates each compound gate from its inverter to leave the channel room for wires. The routing of YT is mirrored onto YF.
+
+The balance bench (`python3 -m icduo.measure.balance wddl_or2`, signoff's bench `balance_wddl_or2`) measures the capacitance of each output and each input rail at the spacer on the extracted netlist. `signoff sim signoff/icduo.toml balance_wddl_or2` gave these figures on 2026-12-21:
+
+| Net | tt (fF) | ss (fF) |
+|---|---|---|
+| YT | 1.923 | 1.999 |
+| YF | 1.922 | 1.998 |
+| AT | 1.771 | 1.729 |
+| AF | 1.791 | 1.755 |
+| BT | 1.800 | 1.758 |
+| BF | 1.776 | 1.738 |
+| Output mismatch (%) | 0.049 | 0.049 |
+| A pair mismatch (%) | 1.12 | 1.46 |
+| B pair mismatch (%) | 1.36 | 1.14 |
+
+The limit of both the output row and the input row (worst pair) is 3%.
 
 ## Limits
 
-The balance figures come from the extracted netlist at tt and ss only. No delay or energy figure has been measured for the cell yet.
+The balance figures come from the extracted netlist at tt and ss only. The energy figures at tt and ss are in doc/energy.md. The cell has no Liberty view yet.
