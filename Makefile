@@ -17,7 +17,7 @@ KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells extract views check test signoff benchmark energy phases phase-delays reset-timing clean
+.PHONY: all venv netlist cells extract views check test signoff benchmark energy owddl-search phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -82,6 +82,10 @@ energy: cells $(VENV)/chart-stamp
 	$(PYTHON) -m icduo.measure.energy_chart --out build/energy $(ENERGY_RUNS)/tt/energy.json $(ENERGY_RUNS)/ss/energy.json
 	cat $(ENERGY_RUNS)/tt/energy.md $(ENERGY_RUNS)/ss/energy.md > build/energy/energy.md
 	@echo "energy: tables in build/energy/energy.md, charts in build/energy/tt and build/energy/ss"
+
+# Size search of owddl_and2 on drawn and extracted candidates, written to doc/owddl_sizing.md, never run by CI
+owddl-search: extract
+	$(PYTHON) -m icduo.measure.owddl_search
 
 # nsddl_ph netlist of the three targets below, such as build/extracted/nsddl_ph.spice
 NETLIST ?=

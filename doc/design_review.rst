@@ -109,7 +109,7 @@ Both cases follow from reading the plan. Nothing was simulated for them when the
      - nsddl_ph has RESET_B, which forces the output of the NAND2 in each latch high, and its Verilog model clears Q asynchronously. benches/phases.sp starts one generator from Q = 1 and a second one from Q = 0 with its CLK 50 ps later on the same RESET_B, and counts reset_errors over 8 data cycles after the release: 0 at tt and ss on the schematic netlist. tests/test_phases.py runs the same deck with RESET_B held high and requires errors (it counts 8). The spec row ph_reset stays in signoff/pending until nsddl_ph is drawn, and andor4 is not built yet.
    * - The oWDDL size search minimises the NSD of the supply energy of owddl_and2 itself and keeps only the output inverters equal. It can therefore balance the branches by resizing input devices whose gate charge is drawn from the input sources and is not part of E_k. An AF pin 1 fF heavier than AT makes the driving cell draw 1.44 fJ more for A = 0 than for A = 1 at 1.2 V. The case holds for the plan, by reading.
      - The search keeps the input capacitance of each pair (AT and AF, BT and BF) equal. Both input pairs are measured on the extracted cell with the balance method, to the same 3% limit as the outputs.
-     - not built yet: the input rows owddl_and2_input_balance and wddl_or2_input_balance are in signoff/pending, and the search and the input pair measurement come with the oWDDL size search (issue 9).
+     - The balance bench (signoff's benches ``balance_owddl_and2`` and ``balance_wddl_or2``) puts the AC source on each input rail in turn at the spacer and prints input_mismatch_pct, the worst pair, for the rows owddl_and2_input_balance and wddl_or2_input_balance. On 2026-12-21 (``signoff sim``) owddl_and2 read 0.12% at tt and 0.61% at ss with the widths of the search, against 5.29% and 5.71% at its first sizes, and wddl_or2 read 1.36% and 1.46% at its ordinary sizes. The search (``make owddl-search``, doc/owddl_sizing.md) draws and extracts each candidate, sets MPAF and MPBF from the measured difference of each pair and keeps only candidates whose worst pair is within 3%. tests/test_balance.py compares the input capacitances of the extracted cells with the gate capacitance per um of single PDK devices in the same bias times the widths, plus the extracted wiring, within 1%.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -128,8 +128,8 @@ Findings of the review of the changed plan
      - The input pair row is small-signal at the spacer, where the nmos gates are off. The charge that a driver pays for one rising input depends on the other input through Miller charge, so the input charge of a WDDL cell carries data that E_k does not see.
      - high
      - The energy study adds Ein_k, the charge that the input sources deliver, and the binding ratio rows and the oWDDL search use E_k + Ein_k. The small-signal input row stays as a guard.
-     - The energy bench gives every figure for E_k and for E_k + Ein_k, and the ratio rows use the latter. With the input charge the NSD of the WDDL pair of PDK cells at matched load rises from 1.51% to 1.85% at tt. tests/test_energy_checks.py compares Ein_k of A rising in sr_nand2 (2.767 fJ) with the charge of an AC run of C_A from 0 to VDD (2.786 fJ). The oWDDL search is not built yet.
-     - covered for the energy bench, open for the search (issue 9)
+     - The energy bench gives every figure for E_k and for E_k + Ein_k, and the ratio rows use the latter. With the input charge the NSD of the WDDL pair of PDK cells at matched load rises from 1.51% to 1.85% at tt. tests/test_energy_checks.py compares Ein_k of A rising in sr_nand2 (2.767 fJ) with the charge of an AC run of C_A from 0 to VDD (2.786 fJ). The oWDDL search minimises the NSD of E_k + Ein_k of owddl_and2 at matched load and tt on extracted candidates (doc/owddl_sizing.md, run of 2026-12-21). It lowered that figure from 1.894% to 1.542%, while the NSD of E_k alone rose from 1.596% to 1.811%, so the search did trade supply charge against input charge, as the finding expects.
+     - covered
    * - 15
      - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
      - medium

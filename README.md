@@ -10,7 +10,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 |---|---|---|---|
 | dnor_x1 | 1 | precharged NOR with a discharge input, OUT = !(PRE & (IN \| DIS)) | built |
 | nsddl_ph | 1 | phase generator, PRE and DIS from one clock, with RESET_B | built, with Metal2 |
-| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | built, first sizes |
+| owddl_and2 | 1 | size-optimised WDDL AND, YT = AT & BT, YF = AF \| BF | built, sized by the oWDDL search |
 | wddl_or2 | 1 | WDDL OR, YT = AT \| BT, YF = AF & BF | built |
 | dnor_x2 | 2 | dnor_x1 with twice the drive | not built |
 | wddl_ao22 | 2 | WDDL AND-OR, YT = AT & BT \| CT & DT | not built |
@@ -19,7 +19,7 @@ A cell starts as an xschem schematic. The synthesiser reads the xschem netlist, 
 | nsddl_and2 | 2 | NSDDL AND with balanced stack nodes | not built |
 | nsddl_dff | 2 | NSDDL master-slave flip-flop | not built |
 
-dnor_x1, nsddl_ph, owddl_and2 and wddl_or2 are built and in the library. nsddl_ph is the only cell with Metal2, which the synthesiser uses only for a cell that it cannot route in GatPoly and Metal1. Only the cells named in the Makefile's CELLS list are drawn by `make`, and every schematic under cells/ is netlisted. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.measure.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
+dnor_x1, nsddl_ph, owddl_and2 and wddl_or2 are built and in the library. nsddl_ph is the only cell with Metal2, which the synthesiser uses only for a cell that it cannot route in GatPoly and Metal1. Only the cells named in the Makefile's CELLS list are drawn by `make`, and every schematic under cells/ is netlisted. Every cell that is not built is a row of the pending list (see below). The two WDDL cells are described in cells/owddl_and2/README.md and cells/wddl_or2/README.md. The widths of owddl_and2 come from the oWDDL size search (`make owddl-search`, doc/owddl_sizing.md). On the extracted cell at tt it lowered the NSD of E_k + Ein_k at matched load from 1.894% to 1.542%, below the 1.851% of the WDDL pair of PDK cells, with no output slower than that pair. The ports, phases and devices of dnor_x1 are described in cells/dnor_x1/README.md. Its widths were chosen at schematic level against sg13g2_nand2_1 with `python3 -m icduo.measure.sizing`, which writes doc/dnor_x1_sizing.md. That report gives a fall delay ratio of dnor_x1 over sg13g2_nand2_1 of 0.934 at tt and 0.925 at ss, with 10 fF on each output.
 
 ## Phase generator and reset
 
@@ -63,6 +63,7 @@ make check
 | `make phases` | runs the phase bench of nsddl_ph on its schematic netlist at tt and ss and prints its figures (never run by CI) |
 | `make phase-delays` | checks the phase figures of nsddl_ph at tt against its clock to output delays (never run by CI) |
 | `make energy` | runs the energy bench at tt and ss through `signoff sim`, writes its tables to build/energy/energy.md and draws E_k per transition as bar charts under build/energy/ (never run by CI, installs matplotlib into .venv) |
+| `make owddl-search` | redraws, extracts and simulates size candidates of owddl_and2 and writes doc/owddl_sizing.md (never run by CI; its run of 2026-12-21 took 18 minutes with 7 candidates at once) |
 | `make reset-timing` | measures the RESET_B recovery and removal of nsddl_ph at tt and ss and writes doc/nsddl_ph_reset.md (never run by CI) |
 | `make clean` | removes build/ |
 
@@ -79,7 +80,7 @@ The pending list is signoff/pending, one row per open item with its key and reas
 | Path | Contents |
 |---|---|
 | icduo/ | the synthesiser (rules, netlist, fold, order, place, template, layout, lef, cli, and the router icduo/route/ with its grid and obstacles in grid, its path search in search and its rip-up and negotiation in negotiate) |
-| icduo/measure/ | the measurements, apart from the synthesiser: the ngspice runner (ngspice), the balance bench (balance), the dnor_x1 sizing run (sizing), the phase bench post-processing (phases), its delay cross-check (phase_delays), the nsddl_ph reset timing (reset_timing), the energy bench post-processing (energy) and its charts (energy_chart), and the GatPoly space (layout) |
+| icduo/measure/ | the measurements, apart from the synthesiser: the ngspice runner (ngspice), the balance bench of the output and input pairs (balance), the dnor_x1 sizing run (sizing), the oWDDL size search (owddl_search), the phase bench post-processing (phases), its delay cross-check (phase_delays), the nsddl_ph reset timing (reset_timing), the energy bench post-processing (energy) and its charts (energy_chart), and the GatPoly space (layout) |
 | cells/CELL/ | CELL.sch, the Verilog model CELL.v and the cell's README |
 | cells/xschemrc | xschem set-up that loads the PDK's |
 | lef/ | LEF views, copied from build/lef/ by `make views` and committed |
@@ -102,13 +103,13 @@ The pending list is signoff/pending, one row per open item with its key and reas
 
 ## Synthesis time
 
-`make benchmark` builds every cell seven times on one core and prints the median. The figures below are from that command on the synthesiser as committed. nsddl_ph was timed while other jobs shared the machine, and the other three cells in a separate run on a quieter one. A cell over its figure is listed in signoff/pending as perf:CELL.
+`make benchmark` builds every cell seven times on one core and prints the median. The figures below are from that command on the synthesiser as committed. nsddl_ph was timed while other jobs shared the machine, and dnor_x1 in a separate run on a quieter one. owddl_and2, with the widths of the size search, and wddl_or2 were timed on 2026-12-21 with `python3 -m icduo.benchmark --runs 7 owddl_and2 wddl_or2`, pinned to one core of an otherwise idle machine. A cell over its figure is listed in signoff/pending as perf:CELL.
 
 | Cell | Median (s) | Figure (s) |
 |---|---|---|
 | dnor_x1 | 0.24 | |
-| owddl_and2 | 9.05 | 10 |
-| wddl_or2 | 11.34 | 10 |
+| owddl_and2 | 9.52 | 10 |
+| wddl_or2 | 9.79 | 10 |
 | nsddl_ph | 168.6 | 60 |
 
 nsddl_ph spends about 20 s in the GatPoly and Metal1 pass, which stops at its budget of grid states, and about 150 s negotiating in the Metal2 pass.

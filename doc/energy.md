@@ -40,7 +40,7 @@ Note that Ein_k counts charge that flows back into a held-high input as negative
 
 ## Running it
 
-`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores.
+`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design.
 
 ## Results at tt (1.2 V, 27 C)
 
@@ -48,55 +48,55 @@ E_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.92 | 27.71 | 56.59 |
-| maxdev (%) | 251.03 | 429.06 | 2.46 | 2.84 | 3.10 | 3.08 |
-| sigma (fJ) | 7.152 | 8.240 | 0.419 | 0.446 | 0.455 | 0.961 |
-| NSD (%) | 131.784 | 198.413 | 1.506 | 1.596 | 1.641 | 1.699 |
+| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.55 | 27.71 | 56.59 |
+| maxdev (%) | 251.03 | 429.06 | 2.46 | 3.59 | 3.10 | 3.08 |
+| sigma (fJ) | 7.152 | 8.240 | 0.419 | 0.499 | 0.455 | 0.961 |
+| NSD (%) | 131.784 | 198.413 | 1.506 | 1.811 | 1.641 | 1.699 |
 
 E_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 27.27 | 27.37 | 27.53 | 55.86 |
-| maxdev (%) | 3.98 | 4.18 | 4.41 | 3.12 |
-| sigma (fJ) | 0.495 | 0.535 | 0.586 | 0.961 |
-| NSD (%) | 1.814 | 1.955 | 2.130 | 1.720 |
+| Eav (fJ) | 27.27 | 27.00 | 27.53 | 55.86 |
+| maxdev (%) | 3.98 | 3.66 | 4.41 | 3.12 |
+| sigma (fJ) | 0.495 | 0.490 | 0.586 | 0.961 |
+| NSD (%) | 1.814 | 1.813 | 2.130 | 1.720 |
 
 E_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 26.18 | 26.29 | 27.16 | 54.41 |
-| maxdev (%) | 8.28 | 8.47 | 8.45 | 3.20 |
-| sigma (fJ) | 0.985 | 1.024 | 1.098 | 0.961 |
-| NSD (%) | 3.763 | 3.897 | 4.040 | 1.766 |
+| Eav (fJ) | 26.18 | 25.92 | 27.16 | 54.41 |
+| maxdev (%) | 8.28 | 7.31 | 8.45 | 3.20 |
+| sigma (fJ) | 0.985 | 0.898 | 1.098 | 0.961 |
+| NSD (%) | 3.763 | 3.466 | 4.040 | 1.766 |
 
 E_k + Ein_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.45 | 34.20 | 73.26 |
-| maxdev (%) | 251.29 | 259.13 | 3.49 | 4.46 | 4.03 | 0.66 |
-| sigma (fJ) | 8.806 | 7.234 | 0.641 | 0.653 | 0.618 | 0.217 |
-| NSD (%) | 123.320 | 118.241 | 1.851 | 1.894 | 1.808 | 0.296 |
+| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.05 | 34.20 | 73.26 |
+| maxdev (%) | 251.29 | 259.13 | 3.49 | 3.31 | 4.03 | 0.66 |
+| sigma (fJ) | 8.806 | 7.234 | 0.641 | 0.525 | 0.618 | 0.217 |
+| NSD (%) | 123.320 | 118.241 | 1.851 | 1.542 | 1.808 | 0.296 |
 
 E_k + Ein_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 34.09 | 33.91 | 34.02 | 72.53 |
-| maxdev (%) | 5.13 | 6.13 | 3.37 | 0.67 |
-| sigma (fJ) | 0.894 | 0.879 | 0.559 | 0.217 |
-| NSD (%) | 2.622 | 2.593 | 1.644 | 0.299 |
+| Eav (fJ) | 34.09 | 33.51 | 34.02 | 72.53 |
+| maxdev (%) | 5.13 | 4.97 | 3.37 | 0.67 |
+| sigma (fJ) | 0.894 | 0.714 | 0.559 | 0.217 |
+| NSD (%) | 2.622 | 2.131 | 1.644 | 0.299 |
 
 E_k + Ein_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 33.01 | 32.82 | 33.65 | 71.08 |
-| maxdev (%) | 8.58 | 9.63 | 5.37 | 0.68 |
-| sigma (fJ) | 1.471 | 1.434 | 0.872 | 0.217 |
-| NSD (%) | 4.456 | 4.368 | 2.590 | 0.305 |
+| Eav (fJ) | 33.01 | 32.42 | 33.65 | 71.08 |
+| maxdev (%) | 8.58 | 8.47 | 5.37 | 0.68 |
+| sigma (fJ) | 1.471 | 1.251 | 0.872 | 0.217 |
+| NSD (%) | 4.456 | 3.858 | 2.590 | 0.305 |
 
 ## Results at ss (1.08 V, 125 C)
 
@@ -104,55 +104,55 @@ E_k, matched load, ss
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 4.18 | 3.16 | 21.70 | 21.78 | 21.60 | 43.32 |
-| maxdev (%) | 257.80 | 444.17 | 2.57 | 3.19 | 3.49 | 2.78 |
-| sigma (fJ) | 5.634 | 6.469 | 0.360 | 0.373 | 0.382 | 0.668 |
-| NSD (%) | 134.707 | 204.755 | 1.661 | 1.714 | 1.770 | 1.542 |
+| Eav (fJ) | 4.18 | 3.16 | 21.70 | 21.53 | 21.60 | 43.32 |
+| maxdev (%) | 257.80 | 444.17 | 2.57 | 3.30 | 3.49 | 2.78 |
+| sigma (fJ) | 5.634 | 6.469 | 0.360 | 0.419 | 0.382 | 0.668 |
+| NSD (%) | 134.707 | 204.755 | 1.661 | 1.945 | 1.770 | 1.542 |
 
 E_k, u05 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 21.25 | 21.33 | 21.46 | 42.74 |
-| maxdev (%) | 4.56 | 5.07 | 4.21 | 2.82 |
-| sigma (fJ) | 0.433 | 0.459 | 0.478 | 0.668 |
-| NSD (%) | 2.037 | 2.151 | 2.227 | 1.563 |
+| Eav (fJ) | 21.25 | 21.08 | 21.46 | 42.74 |
+| maxdev (%) | 4.56 | 3.85 | 4.21 | 2.82 |
+| sigma (fJ) | 0.433 | 0.426 | 0.478 | 0.668 |
+| NSD (%) | 2.037 | 2.021 | 2.227 | 1.563 |
 
 E_k, u15 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 20.37 | 20.45 | 21.16 | 41.56 |
-| maxdev (%) | 9.07 | 9.58 | 8.37 | 2.90 |
-| sigma (fJ) | 0.831 | 0.861 | 0.884 | 0.668 |
-| NSD (%) | 4.080 | 4.210 | 4.175 | 1.607 |
+| Eav (fJ) | 20.37 | 20.20 | 21.16 | 41.56 |
+| maxdev (%) | 9.07 | 8.36 | 8.37 | 2.90 |
+| sigma (fJ) | 0.831 | 0.762 | 0.884 | 0.668 |
+| NSD (%) | 4.080 | 3.774 | 4.175 | 1.607 |
 
 E_k + Ein_k, matched load, ss
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 5.52 | 4.69 | 27.04 | 26.89 | 26.68 | 56.34 |
-| maxdev (%) | 260.21 | 266.26 | 3.88 | 5.11 | 4.70 | 0.53 |
-| sigma (fJ) | 6.953 | 5.654 | 0.542 | 0.552 | 0.515 | 0.132 |
-| NSD (%) | 125.844 | 120.441 | 2.006 | 2.052 | 1.932 | 0.234 |
+| Eav (fJ) | 5.52 | 4.69 | 27.04 | 26.62 | 26.68 | 56.34 |
+| maxdev (%) | 260.21 | 266.26 | 3.88 | 3.90 | 4.70 | 0.53 |
+| sigma (fJ) | 6.953 | 5.654 | 0.542 | 0.450 | 0.515 | 0.132 |
+| NSD (%) | 125.844 | 120.441 | 2.006 | 1.691 | 1.932 | 0.234 |
 
 E_k + Ein_k, u05 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 26.60 | 26.44 | 26.53 | 55.76 |
-| maxdev (%) | 5.60 | 6.85 | 3.74 | 0.54 |
-| sigma (fJ) | 0.745 | 0.735 | 0.466 | 0.132 |
-| NSD (%) | 2.801 | 2.779 | 1.755 | 0.237 |
+| Eav (fJ) | 26.60 | 26.18 | 26.53 | 55.76 |
+| maxdev (%) | 5.60 | 5.64 | 3.74 | 0.54 |
+| sigma (fJ) | 0.745 | 0.603 | 0.466 | 0.132 |
+| NSD (%) | 2.801 | 2.303 | 1.755 | 0.237 |
 
 E_k + Ein_k, u15 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 25.71 | 25.56 | 26.23 | 54.58 |
-| maxdev (%) | 9.20 | 10.52 | 5.29 | 0.55 |
-| sigma (fJ) | 1.211 | 1.183 | 0.712 | 0.132 |
-| NSD (%) | 4.708 | 4.629 | 2.714 | 0.242 |
+| Eav (fJ) | 25.71 | 25.29 | 26.23 | 54.58 |
+| maxdev (%) | 9.20 | 9.31 | 5.29 | 0.55 |
+| sigma (fJ) | 1.211 | 1.035 | 0.712 | 0.132 |
+| NSD (%) | 4.708 | 4.094 | 2.714 | 0.242 |
 
 ## Figures of the specification
 
@@ -162,8 +162,8 @@ E_k + Ein_k, u15 load, ss
 | nsddl_ratio_u05 | 395.0 | 509.0 | at least 10 |
 | nsddl_ratio_u15 | 387.3 | 498.3 | at least 10 |
 | nsddl_nsd_matched_pct | 1.699 | 1.542 | at most 0.91 (stretch) |
-| owddl_and2_nsd_matched_pct | 1.596 | 1.714 | at most 1.14 (stretch) |
-| owddl_gain_matched | 0.943 | 0.969 | at least 3 (stretch) |
+| owddl_and2_nsd_matched_pct | 1.811 | 1.945 | at most 1.14 (stretch) |
+| owddl_gain_matched | 0.832 | 0.854 | at least 3 (stretch) |
 
 The three binding ratio rows are met at both corners. The three stretch rows, which compare with the report's figures and use E_k alone, are missed. The rows of nsddl_and2 stay open until that cell is drawn.
 
@@ -196,9 +196,9 @@ In the single-rail designs E_k follows the output. sr_nand2 draws 20 to 22 fJ wh
 
 In the NSDDL AND, E_k is 2.2 fJ higher (3% at tt) in the four transitions into (A, B) = (1, 0) and 0.3 fJ lower in the three transitions out of it. These set maxdev and most of sigma. With A = 1 and B = 0 in evaluation, the top nmos of sg13g2_nand2_1 stays on while its output rises, so the stack node between the two nmos charges. A separate probe run of this case at tt, which saved that node and is not part of the bench, read it at 0.87 V at the end of evaluation for the four transitions into (1, 0) and at 0.00 or -0.16 V for all others. It keeps the charge through discharge and loses it in the next precharge. This is the floor of the release 1 assembly that the plan describes. nsddl_and2 is to balance its stack nodes. Each output and each gate output charges once per cycle, so sigma is the same at all three loads (0.961 fJ at tt, 0.668 fJ at ss) and only Eav falls with Cf. The same stack node also sets Ein_k. While AT is held high, the nmos on AT turns off as its source and drain rise, and its gate charge returns to the AT source. In the transitions into (1, 0), Ein_k is about 1.75 fJ lower, and in those out of it about 0.45 fJ higher, which cancels most of the spread of E_k, so the NSD of E_k + Ein_k is 0.30% at tt against 1.70% for E_k.
 
-In the WDDL designs at matched load, E_k depends mostly on the vector of the previous cycle, whose rails fall in the precharge of the measured one. At tt the mean E_k after 01 is 0.57 fJ above Eav in scwddl_and2 and 0.61 fJ in wddl_or2, and after 10 it is 0.61 fJ above in owddl_and2. Under imbalance the new vector takes over, because its rail charges Ct or Cf. At u15 the transitions into 11 of the two AND designs are 1.6 fJ above Eav, and the transitions into 00 of wddl_or2 are 1.7 fJ below it, so their NSD of E_k grows from about 1.6% to about 4%. The NSD of the NSDDL AND does not change with the load, as in Fig. 2.5.6 of the report. With the input charge counted, the three WDDL designs reach 1.8 to 1.9% at tt, because only one rail of each input pair rises in a cycle and its Miller charge depends on the other input.
+In the WDDL designs at matched load, E_k depends mostly on the vector of the previous cycle, whose rails fall in the precharge of the measured one. At tt the mean E_k after 01 is 0.57 fJ above Eav in scwddl_and2 and 0.61 fJ in wddl_or2, and after 10 it is 0.56 fJ above in owddl_and2. Under imbalance the new vector takes over, because its rail charges Ct or Cf. At u15 the transitions into 11 of the two AND designs are 1.3 to 1.6 fJ above Eav, and the transitions into 00 of wddl_or2 are 1.7 fJ below it, so their NSD of E_k grows from about 1.6% to about 4%. The NSD of the NSDDL AND does not change with the load, as in Fig. 2.5.6 of the report. With the input charge counted, scwddl_and2 and wddl_or2 reach 1.85% and 1.81% at tt, because only one rail of each input pair rises in a cycle and its Miller charge depends on the other input.
 
-owddl_and2 still has its first sizes. Its NSD is no better than that of the WDDL pair of PDK cells, so owddl_gain_matched is 0.94 at tt, against about 3 in the report. The size search is separate work.
+owddl_and2 has the widths of the oWDDL size search, which minimises the NSD of E_k + Ein_k at matched load and tt with both input pairs balanced and no output slower than the WDDL pair of PDK cells. With the input charge its NSD is 1.54% at tt and 1.69% at ss, below the 1.85% and 2.01% of that pair, and it stays below the pair at u05 and u15. The NSD of E_k alone went up, from 1.60% to 1.81% at tt, because the search moved data-dependent charge from the input pins into the cell's own supply, where E_k + Ein_k still counts it. owddl_gain_matched, which uses E_k alone as the report does, therefore fell from 0.94 to 0.83 at tt, against about 3 in the report. The report sized its oWDDL gate on its own supply alone, and doc/owddl_sizing.md gives the candidates and the figures before and after the search.
 
 ## Cross-checks
 
