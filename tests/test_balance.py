@@ -518,6 +518,15 @@ def test_against_junction_sum(tmp_path):
     assert abs(measured / expected - 1) <= DIFFERENCE
 
 
+def extracted_figures(folder, cell):
+    """Extract a drawn cell with signoff and run the bench on it."""
+    extracted = subprocess.run(["signoff", "extract", "signoff/icduo.toml", cell], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    return netlist.read_text(encoding="utf-8"), figures(run_bench(folder, netlist, cell=cell))
+
+
 # On a drawn cell at the spacer the inverter that drives each output is on, so its channel
 # adds gate capacitance that the sum leaves out: both cells read 52% above their sums
 # at tt. The AC figure must lie from the sum to 80% above it, which half or twice the
@@ -528,12 +537,7 @@ CELL_LOW, CELL_HIGH = 0.0, 0.80
 @pytest.mark.parametrize("cell", ["owddl_and2", "wddl_or2"])
 def test_extracted_cell_against_junction_sum(tmp_path, cell):
     print(f"AC figures of the extracted {cell} against its capacitors and junctions")
-    extracted = subprocess.run(["signoff", "extract", "signoff/icduo.toml", cell], cwd=ROOT,
-                               capture_output=True, text=True)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    found = figures(run_bench(tmp_path, netlist, cell=cell))
-    text = netlist.read_text(encoding="utf-8")
+    text, found = extracted_figures(tmp_path, cell)
     junctions = balance.kit_junctions(os.environ.get("PDK_ROOT"), "mos_tt")
 
     # Compare each output
@@ -726,32 +730,22 @@ def input_failures(measured, expected, pairs):
     return failures
 
 
-# Biases of the trial, read from owddl_and2 at the spacer (inputs and outputs at 0 V): each input
-# PMOS is on with its source, drain and bulk at VDD (nt, nf and sf sit at VDD), so the trial PMOS
-# has all three at VDD. Each input NMOS is off with its gate and bulk at 0 V and its ends at VDD
-# (nt, nf), at VSS, or on the stack node st between the off NMOS of AT and BT, which an operating
-# point put at 49 mV (sf of wddl_or2 likewise). The trial NMOS has its drain at VDD and its source at 0 V, and its gate
-# charge is split over the ends: an end at 0 V also stands for st, which takes its share through
-# the series load of st. Both take the l and pre_layout of the cell's devices; pre_layout=0
-# shortens the overlap: with the kit's default of 1 the trial read 27% more (NMOS) and 60% more (PMOS).
-# The trial read 1.023 fF/um for the PMOS and 0.972 fF/um for the NMOS (0.426 to the end at
-# VDD, 0.482 to the end at 0 V, 0.064 to the bulk). The sum then met the bench within 0.1% on all
-# four inputs of owddl_and2 and within 0.1% on those of wddl_or2, and each T - F difference
-# within 3 aF (AT - AF of owddl_and2 0.098 fF against 0.100 fF). Without the series load of st, AT and BT read 5% below the sum. Each input must lie
-# within 1% of the sum, which half or twice fails by far, and each T - F difference within 10 aF,
-# with the sign of the sum once it exceeds 20 aF: AT and AF exchanged read 0.2 fF off.
+# At the spacer each input pmos is on with source, drain and bulk at VDD, and each input nmos is off
+# with its ends at VDD, at VSS or on the stack node between two off nmos (st of owddl_and2, sf of
+# wddl_or2, near 49 mV), whose share of the gate charge reaches the input only through the series
+# load of that node. The 1 um trial devices take the l and pre_layout of the cell's devices, because
+# with the kit's default pre_layout=1 they read 27% (nmos) and 60% (pmos) more. With the first sizes
+# of owddl_and2 the trial read 1.023 fF/um (pmos) and 0.972 fF/um (nmos), and the sum met the bench
+# within 0.1% on every input of both cells and each T - F difference within 3 aF. Each input must lie
+# within 1% of the sum and each difference within 10 aF, with the sign of the sum once it exceeds
+# 20 aF, so half or twice the capacitance fails, and so does AT exchanged with AF at the first sizes.
 INPUT_BAND, INPUT_DIFFERENCE = 0.01, 0.010
 
 
 @pytest.mark.parametrize("cell", ["owddl_and2", "wddl_or2"])
 def test_extracted_inputs_against_gate_widths(tmp_path, cell):
     print(f"AC figures of the inputs of the extracted {cell} against the gate capacitance of their widths")
-    extracted = subprocess.run(["signoff", "extract", "signoff/icduo.toml", cell], cwd=ROOT,
-                               capture_output=True, text=True)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    found = figures(run_bench(tmp_path, netlist, cell=cell))
-    text = netlist.read_text(encoding="utf-8")
+    text, found = extracted_figures(tmp_path, cell)
     ports = balance.read_ports(text, cell)
     pairs = balance.input_pairs(ports)
     junctions = balance.kit_junctions(os.environ.get("PDK_ROOT"), "mos_tt")

@@ -81,7 +81,7 @@ def test_widths_of_by_hand():
     print(f"{point} with MPAF 910 nm and MPBF 900 nm")
     widths = search.widths_of(point, {"MPAF": 910, "MPBF": 900})
 
-    # Scale the inverters by hand: 0.85 x 740 = 629, 0.85 x 1120 = 952
+    # Expected inverters: 0.85 x 740 = 629, 0.85 x 1120 = 952
     expected = {"MNAT": 640, "MNBT": 640, "MPAT": 840, "MPBT": 840, "MNAF": 550, "MNBF": 550,
                 "MPAF": 910, "MPBF": 900, "MNIT": 630, "MNIF": 630, "MPIT": 950, "MPIF": 950}
     print(f"  {widths}")
@@ -315,7 +315,7 @@ def test_point_of_round_trip():
     (search.Point(1000, 1200, 300, 0.85), 1200),
 ], ids=["inner", "narrowest", "widest"])
 def test_first_guess_by_hand(point, width):
-    # Work each by hand at a ratio of 0.75: 840 + 90 x 0.75 = 907.5, 500 - 350 x 0.75 = 237.5,
+    # Expected at a ratio of 0.75: 840 + 90 x 0.75 = 907.5, 500 - 350 x 0.75 = 237.5,
     # 1200 + 700 x 0.75 = 1725
     guess = search.first_guess(point, 0.75)
     print(f"{point} at ratio 0.75: {guess}")
