@@ -2,7 +2,6 @@
 
 import bisect
 import math
-import os
 import re
 from pathlib import Path
 
@@ -114,24 +113,14 @@ GOOD_LOG = ("Circuit: * owddl_and2 output delays at 10 ff with 100 ps input edge
             + "ngspice-45 done\n")
 
 
-def fake_ngspice(folder, monkeypatch, log):
-    """Put an ngspice that prints a fixed log and exits 0 first on the path"""
-    folder.mkdir()
-    (folder / "log.txt").write_text(log, encoding="utf-8")
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\n", encoding="utf-8")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
 def fake_delays(tmp_path):
     return search.delays(search.CELL, tmp_path / "corner.spice", [tmp_path / "owddl_and2.spice"], VDD,
                          tmp_path / "run")
 
 
-def test_log_good(tmp_path, monkeypatch):
+def test_log_good(tmp_path, fake_ngspice):
     print("a log with the eight delays")
-    fake_ngspice(tmp_path / "bin", monkeypatch, GOOD_LOG)
+    fake_ngspice(GOOD_LOG)
     assert fake_delays(tmp_path) == KIT_DELAYS
 
 
@@ -153,16 +142,16 @@ def replaced(name, value):
     (replaced("delay_rise_01", "4061.3"), ("delay_rise_01", "outside its slot")),
 ], ids=["missing", "garbled", "empty", "twice", "nan", "negative", "just below zero", "zero", "slot",
         "just past slot", "next vector"])
-def test_log_bad(tmp_path, monkeypatch, log, fragments):
+def test_log_bad(tmp_path, fake_ngspice, log, fragments):
     print(f"a bad log must fail, expecting {fragments}")
-    fake_ngspice(tmp_path / "bin", monkeypatch, log)
+    fake_ngspice(log)
     expect_error(lambda: fake_delays(tmp_path), *fragments)
 
 
 @pytest.mark.parametrize("name, value", [("delay_rise_00", 0.1), ("delay_fall_11", 1999.9)])
-def test_log_just_inside(tmp_path, monkeypatch, name, value):
+def test_log_just_inside(tmp_path, fake_ngspice, name, value):
     print(f"{name} = {value} lies inside its slot")
-    fake_ngspice(tmp_path / "bin", monkeypatch, replaced(name, value))
+    fake_ngspice(replaced(name, value))
     assert fake_delays(tmp_path)[name] == value
 
 

@@ -1,6 +1,5 @@
 """Reset timing tests"""
 
-import os
 import re
 from pathlib import Path
 
@@ -85,26 +84,15 @@ def test_too_few_steps():
 
 # Failed runs
 
-def fake_ngspice(tmp_path, monkeypatch, log, status=0):
-    """Put an ngspice that prints a fixed log first on the path"""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "log.txt").write_text(log, encoding="utf-8")
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\nexit {status}\n", encoding="utf-8")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
 def search(tmp_path):
     netlist = tmp_path / "nsddl_ph.spice"
     netlist.write_text(".subckt nsddl_ph CLK RESET_B PRE DIS VDD VSS\n.ends\n", encoding="utf-8")
     return timing.Search(ngspice.corners()[0], netlist, tmp_path / "runs")
 
 
-def test_good_fake_run(tmp_path, monkeypatch):
+def test_good_fake_run(tmp_path, fake_ngspice):
     print("a log with all four figures is judged")
-    fake_ngspice(tmp_path, monkeypatch, GOOD_LOG)
+    fake_ngspice(GOOD_LOG)
     assert search(tmp_path).run(-500) == (True, False)
 
 
@@ -117,9 +105,9 @@ def test_good_fake_run(tmp_path, monkeypatch):
     ("an empty pre_end_v", GOOD_LOG.replace("pre_end_v = 1.2", "pre_end_v = "), 0,
      ["pre_end_v", "not a number"]),
 ])
-def test_failed_run(tmp_path, monkeypatch, case, log, status, fragments):
+def test_failed_run(tmp_path, fake_ngspice, case, log, status, fragments):
     print(f"a run with {case} fails")
-    fake_ngspice(tmp_path, monkeypatch, log, status)
+    fake_ngspice(log, status)
     expect_error(lambda: search(tmp_path).run(0), *fragments)
 
 
