@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import klayout.db as db
+
 from . import lef, netlist, rules, template
 from .fold import FoldError, fold
 from .layout import Cell, Label, finish, net_metal, write_gds
@@ -135,6 +137,23 @@ def near_pins(metal2, pins, clearance):
     return not (metal2 & pins).is_empty() or metal2.separation_check(pins, clearance).count() > 0
 
 
+def near_rails(metal2, width, margin):
+    """True where Metal2 comes closer than margin to the cell's top or bottom edge"""
+    band = db.Region(db.Box(-width, margin, 2 * width, ROW_HEIGHT - margin))
+    return not (metal2 - band).is_empty()
+
+
+def metal2_summary(cell, regions):
+    """Metal2 area, pieces, Via1 and nets of a built cell, or None without Metal2"""
+    metal2 = regions["Metal2"]
+    if metal2.is_empty():
+        return None
+    nets = sorted({s.net for s in cell.shapes if s.layer == "Metal2"})
+    vias = len({s.box for s in cell.shapes if s.layer == "Via1"})
+    return (f"Metal2 {metal2.area() / 1e6:.2f} um2 in {metal2.count()} pieces with {vias} Via1, "
+            f"nets {' '.join(nets)}")
+
+
 def build(name, root, out):
     row = Row(rules.load())
     subckt = netlist.read(out / "netlist" / f"{name}.spice", name)
@@ -164,9 +183,14 @@ def build(name, root, out):
     signals = sum((pins[p] for p in pins if p not in SUPPLIES), type(regions["Metal1"])())
     if near_pins(regions["Metal2"], signals, row.pin_clearance):
         raise BuildError(f"{name}: Metal2 comes within {row.pin_clearance} nm of a pin")
+    if near_rails(regions["Metal2"], cell.width, row.metal2_rail_margin):
+        raise BuildError(f"{name}: Metal2 comes within {row.metal2_rail_margin} nm of the top or bottom edge")
     covered = sum((pins[p] for p in pins), type(regions["Metal1"])())
     obstructions = {"Metal1": regions["Metal1"] - covered, "Metal2": regions["Metal2"]}
 
+    summary = metal2_summary(cell, regions)
+    if summary:
+        print(f"icduo: {name} {summary}")
     write_gds(cell, regions, pins, out / "gds" / f"{name}.gds")
     lef.write(cell, pins, directions(subckt), obstructions, out / "lef" / f"{name}.lef")
     return cell

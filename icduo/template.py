@@ -74,6 +74,10 @@ class Row:
         width = max(self.metal2_width, self.via1 + 2 * r.dbu_up(r["Mn_c"]))
         self.via1_metal2 = (width, self.via1 + 2 * r.dbu_up(r["Vn_c1"]))
 
+        # Keep Metal2 clear of the Metal2 pad that pdngen drops on a rail under a power strap,
+        # a Via1 centred on the rail with its Metal2 endcap, by M2.b
+        self.metal2_rail_margin = self.up(self.via1 / 2) + r.dbu_up(r["Vn_c1"]) + self.metal2_space
+
         # A Via1 placed on a Metal1 pin keeps Mn_b from every other Metal2
         self.pin_clearance = self.metal2_space + self.up(max(0, self.metal2_width - self.metal_width) / 2)
 

@@ -1,5 +1,6 @@
-"""GatPoly space of the built cells"""
+"""GatPoly space and Metal2 tracks of the built cells"""
 
+import os
 import tomllib
 from pathlib import Path
 
@@ -8,7 +9,8 @@ import pytest
 
 from icduo import rules
 from icduo.layout import LAYERS
-from icduo.measure.layout import MeasureError, smallest_space
+from icduo.measure.layout import MeasureError, blocked_tracks, smallest_space, track_pitch
+from icduo.template import SITE_WIDTH
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,3 +89,106 @@ def test_no_poly(tmp_path):
     print("a layout without GatPoly stops the measurement")
     with pytest.raises(MeasureError, match="no GatPoly"):
         smallest_space(path)
+
+
+# Metal2 tracks
+
+def metal2_layout(path, width, boxes, boundary=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    if boundary:
+        top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Box(0, 0, width, 3780))
+    for box in boxes:
+        top.shapes(layout.layer(*LAYERS["Metal2"])).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def flow_pitch():
+    return track_pitch(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl")
+
+
+@pytest.fixture(scope="module")
+def metal2_rules():
+    kit = rules.load()
+    return kit.dbu(kit["Mn_a"]), kit.dbu(kit["Mn_b"])
+
+
+@pytest.mark.parametrize("cell", library())
+def test_built_cell_metal2_tracks(cell, flow_pitch, metal2_rules):
+    wire, space = metal2_rules
+    blocked, tracks = blocked_tracks(ROOT / "build" / "gds" / f"{cell}.gds", flow_pitch, SITE_WIDTH, wire, space)
+    print(f"{cell}: Metal2 blocks {blocked} of {tracks} vertical tracks at a {flow_pitch} nm pitch, worst placement")
+    assert 0 <= blocked <= tracks
+
+
+def test_flow_metal2_pitch(flow_pitch):
+    print(f"the flow's Metal2 tracks are {flow_pitch} nm apart")
+    assert flow_pitch == 420
+
+
+def test_one_vertical_wire_blocks_two(tmp_path, flow_pitch, metal2_rules):
+    wire, space = metal2_rules
+    path = metal2_layout(tmp_path / "wire.gds", 4800, [(2300, 400, 2500, 3300)])
+    print(f"a lone 200 nm vertical wire: wire {wire} nm, space {space} nm, pitch {flow_pitch} nm")
+    assert blocked_tracks(path, flow_pitch, SITE_WIDTH, wire, space) == (2, 12)
+
+
+def test_horizontal_run_blocks_every_track(tmp_path, flow_pitch, metal2_rules):
+    wire, space = metal2_rules
+    path = metal2_layout(tmp_path / "run.gds", 4800, [(105, 1000, 4695, 1200)])
+    blocked, tracks = blocked_tracks(path, flow_pitch, SITE_WIDTH, wire, space)
+    print(f"a run across the cell blocks {blocked} of {tracks} tracks")
+    assert blocked == tracks == 12
+
+
+def test_no_metal2_blocks_nothing(tmp_path, flow_pitch, metal2_rules):
+    wire, space = metal2_rules
+    path = metal2_layout(tmp_path / "none.gds", 4800, [])
+    print("a cell without Metal2 blocks no track")
+    assert blocked_tracks(path, flow_pitch, SITE_WIDTH, wire, space)[0] == 0
+
+
+@pytest.mark.parametrize("x0, blocked", [(790, 0), (785, 1)], ids=["at_space", "5nm_inside"])
+def test_track_at_spacing(tmp_path, x0, blocked):
+    path = metal2_layout(tmp_path / "edge.gds", 960, [(x0, 400, x0 + 200, 3300)])
+    print(f"one offset, tracks at 0 and 480 nm, a wire from x = {x0} nm blocks {blocked}")
+    assert blocked_tracks(path, 480, 480, 200, 210) == (blocked, 2)
+
+
+@pytest.mark.parametrize("boxes", [[(19, 0, 21, 10), (39, 0, 41, 10)], [(9, 0, 11, 10), (29, 0, 31, 10)]],
+                         ids=["worst_first", "worst_last"])
+def test_worst_offset_either_order(tmp_path, boxes):
+    path = metal2_layout(tmp_path / "offsets.gds", 100, boxes)
+    print(f"offsets 0 and 10 on a 20 nm pitch, wires {boxes}: the worst offset blocks 2 of 5")
+    assert blocked_tracks(path, 20, 10, 2, 1) == (2, 5)
+
+
+def test_tracks_missing_layout(tmp_path):
+    print("a missing layout stops the track count")
+    with pytest.raises(MeasureError, match="no such layout"):
+        blocked_tracks(tmp_path / "none.gds", 420, 480, 200, 210)
+
+
+def test_tracks_without_boundary(tmp_path):
+    path = metal2_layout(tmp_path / "open.gds", 960, [(100, 400, 300, 3300)], boundary=False)
+    print("a layout without prBoundary stops the track count")
+    with pytest.raises(MeasureError, match="no prBoundary"):
+        blocked_tracks(path, 420, 480, 200, 210)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "no such track file"),
+    ("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48\n", "no Metal2 tracks"),
+    ("make_tracks Metal2 -x_offset 0.0 -x_pitch wide\n", "cannot read"),
+    ("make_tracks Metal2 -x_offset 0.0 -x_pitch 0\n", "not positive"),
+], ids=["missing", "no_layer", "garbled", "zero"])
+def test_track_file_faults(tmp_path, text, match):
+    path = tmp_path / "make_tracks.tcl"
+    if text is not None:
+        path.write_text(text)
+    print(f"a track file that is {match} stops the count")
+    with pytest.raises(MeasureError, match=match):
+        track_pitch(path)

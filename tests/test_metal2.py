@@ -75,10 +75,10 @@ def test_wall_crossed_in_metal2(row, tmp_path):
     assert metal2 and len(vias) >= 2
     assert not [s for s in cell.shapes if s.routed and s.layer == METAL and s.box.x0 < 1300 and s.box.x1 > 1100]
 
-    # Keep Metal2 half its spacing inside every cell edge
+    # Keep Metal2 half its spacing inside the side edges and the rail margin inside the others
     for box in metal2:
         assert box.x0 >= row.metal2_edge and box.x1 <= cell.width - row.metal2_edge
-        assert box.y0 >= row.metal2_edge and box.y1 <= cell.height - row.metal2_edge
+        assert box.y0 >= row.metal2_rail_margin and box.y1 <= cell.height - row.metal2_rail_margin
 
     # Write the LEF with every Metal2 shape as an obstruction
     regions = finish(cell, {"Metal1": row.metal_space, "GatPoly": row.poly_space, "Metal2": row.metal2_space})
@@ -92,6 +92,49 @@ def test_wall_crossed_in_metal2(row, tmp_path):
     text = path.read_text()
     print(text)
     assert "    LAYER Metal2 ;" in text.split("  OBS")[1]
+
+
+def test_rail_margin_from_rules(row):
+    kit = rules.load()
+    expected = (kit["V1_a"] / 2 + kit["Vn_c1"] + kit["Mn_b"]) * 1000
+    print(f"Metal2 keeps {row.metal2_rail_margin} nm from the top and bottom edges, "
+          f"V1.a / 2 + Vn.c1 + M2.b = {expected:.0f} nm")
+    assert row.metal2_rail_margin == round(expected)
+    assert row.metal2_rail_margin == 355
+
+
+@pytest.mark.parametrize("edge, inset, inside", [
+    ("bottom", 0, True),
+    ("bottom", 5, False),
+    ("top", 0, True),
+    ("top", 5, False),
+], ids=["bottom_at_margin", "bottom_5nm_inside", "top_at_margin", "top_5nm_inside"])
+def test_metal2_rail_margin(row, edge, inset, inside):
+    cell = Cell("margin", 2400, ROW_HEIGHT, [])
+    router = Router(cell, row, {}, {}, set(), metal2=True)
+    margin = row.metal2_rail_margin
+    if edge == "bottom":
+        box = Box(1000, margin - inset, 1200, margin - inset + 600)
+    else:
+        box = Box(1000, ROW_HEIGHT - margin + inset - 600, 1200, ROW_HEIGHT - margin + inset)
+    print(f"Metal2 at {box} against a {margin} nm margin at the {edge} edge: allowed {inside}")
+    assert router.inside_metal2(box) is inside
+
+
+@pytest.mark.parametrize("y0, near", [
+    (355, False),
+    (350, True),
+    (3780 - 355 - 600, False),
+    (3780 - 355 - 595, True),
+], ids=["bottom_at_margin", "bottom_5nm_inside", "top_at_margin", "top_5nm_inside"])
+def test_metal2_near_rails(y0, near):
+    import klayout.db as db
+
+    from icduo.cli import near_rails
+
+    metal2 = db.Region(db.Box(1000, y0, 1200, y0 + 600))
+    print(f"Metal2 from y = {y0} to {y0 + 600} nm in a 3780 nm row with a 355 nm margin: near {near}")
+    assert near_rails(metal2, 2400, 355) is near
 
 
 def test_unroutable_stops_within_budget(row):

@@ -92,10 +92,14 @@ class Grid:
         return box.x0 >= self.edge and box.x1 <= self.cell.width - self.edge
 
     def inside_metal2(self, box):
-        """Metal2 keeps half its spacing from every cell edge, so abutted cells cannot violate M2.b"""
+        """Metal2 keeps half its spacing from the left and right edges, so abutted cells cannot
+        violate M2.b, and the rail margin from the top and bottom edges, where a power strap's
+        via stack may land on the rail
+        """
         edge = self.row.metal2_edge
+        rail = self.row.metal2_rail_margin
         return (box.x0 >= edge and box.x1 <= self.cell.width - edge
-                and box.y0 >= edge and box.y1 <= self.cell.height - edge)
+                and box.y0 >= rail and box.y1 <= self.cell.height - rail)
 
     def spacing(self, layer, other):
         if layer == METAL and min(other.width, other.height) > self.row.wide_width:
