@@ -7,7 +7,8 @@ import pytest
 
 from icduo import lef, rules
 from icduo.layout import Box, Cell, finish
-from icduo.route import METAL, METAL2, VIA1, Budget, RouteError, Router
+from icduo.route import METAL, METAL2, POLY, VIA1, Budget, RouteError, Router
+from icduo.route.search import Costs
 from icduo.template import ROW_HEIGHT, Row
 
 CASES = Path(__file__).parent / "cases" / "route"
@@ -135,6 +136,66 @@ def test_metal2_near_rails(y0, near):
     metal2 = db.Region(db.Box(1000, y0, 1200, y0 + 600))
     print(f"Metal2 from y = {y0} to {y0 + 600} nm in a 3780 nm row with a 355 nm margin: near {near}")
     assert near_rails(metal2, 2400, 355) is near
+
+
+class MetalOneDear(Router):
+    """Router that prices Metal1 so high that every net hops over it in Metal2"""
+
+    def costs(self, net):
+        return Costs({METAL: 100.0, POLY: 100.0, METAL2: 1.0}, 1.0,
+                     {frozenset((METAL, POLY)): 12.0, frozenset((METAL, METAL2)): 0.1})
+
+
+def hop(row, gap):
+    """Two Metal1 terminals of net A, gap apart, routed by a router that hops over Metal1"""
+    cell = Cell("hop", 4800, ROW_HEIGHT, ["A"])
+    terminals = {"A": [(METAL, Box(1000, 1400, 1160, 2400)), (METAL, Box(1160 + gap, 1400, 1320 + gap, 2400))]}
+    for layer, box in terminals["A"]:
+        cell.add(layer, box, "A")
+    router = MetalOneDear(cell, row, terminals, {}, set(), metal2=True)
+    router.route(["A"])
+    return [s.box for s in cell.shapes if s.layer == VIA1]
+
+
+@pytest.mark.parametrize("gap", [140, 1500], ids=["near", "far"])
+def test_path_via1_keep_spacing(row, gap):
+    vias = hop(row, gap)
+    closest = min((a.distance(b) for a in vias for b in vias if a is not b), default=None)
+    print(f"terminals {gap} nm apart: {len(vias)} Via1, closest pair {closest} nm, V1.b {row.via1_space} nm")
+    assert closest is None or closest >= row.via1_space
+    if gap == 1500:
+        assert len(vias) == 2
+
+
+def cut_pair(row, apart, join_metal1):
+    """Two Via1 of net A with their pads, apart nm between centres, always joined in Metal2"""
+    cell = Cell("pair", 2400, ROW_HEIGHT, ["A"])
+    router = Router(cell, row, {}, {}, set(), metal2=True)
+    for x in (1000, 1000 + apart):
+        for layer, box in zip((VIA1, METAL, METAL2), router.via1_shapes(x, 1800)):
+            cell.add(layer, box, "A", routed=True)
+    if apart:
+        cell.add(METAL2, Box(1000, 1700, 1000 + apart, 1900), "A", routed=True)
+    if join_metal1:
+        cell.add(METAL, Box(1000, 1720, 1000 + apart, 1880), "A", routed=True)
+    return router
+
+
+@pytest.mark.parametrize("apart, join_metal1, cuts", [(410, False, 2), (405, True, 1), (0, False, 1)],
+                         ids=["at_v1b", "5nm_inside_joined", "same_place"])
+def test_close_cuts_dropped(row, apart, join_metal1, cuts):
+    router = cut_pair(row, apart, join_metal1)
+    router.drop_close_cuts()
+    left = [s.box for s in router.cell.shapes if s.layer == VIA1]
+    print(f"Via1 centres {apart} nm apart, V1.a {row.via1} nm, V1.b {row.via1_space} nm: {len(left)} left")
+    assert len(left) == cuts
+
+
+def test_close_cuts_not_joined(row):
+    router = cut_pair(row, 405, join_metal1=False)
+    print("Via1 5 nm inside V1.b whose Metal1 pads stay apart stop the route with the net")
+    with pytest.raises(RouteError, match="net A: Via1 at .* lie closer than V1.b"):
+        router.drop_close_cuts()
 
 
 def test_unroutable_stops_within_budget(row):

@@ -237,7 +237,35 @@ class Router(Search):
             self.history.clear()
             self.negotiate(list(nets), self.budget.rounds)
         if METAL2 in self.layers:
+            self.drop_close_cuts()
             self.pad_metal2()
+
+    def drop_close_cuts(self):
+        """Take out one of two Via1 of a net that lie closer than V1.b
+
+        A path may climb to Metal2 and drop back to Metal1 a few grid steps further on, which
+        leaves two cuts too close for V1.b. Where the finished Metal1 and Metal2 of the net
+        already join the two, one cut is enough. Otherwise the net cannot be drawn as routed.
+        """
+        row = self.row
+        space = {METAL: row.metal_space, METAL2: row.metal2_space}
+        for net in sorted({s.net for s in self.cell.shapes if s.layer == VIA1}):
+            joined = {layer: finished(self.cell, layer, net, space[layer]) for layer in space}
+            kept = []
+            cuts = sorted((s for s in self.cell.shapes if s.layer == VIA1 and s.net == net), key=lambda s: s.box)
+            for cut in cuts:
+                near = [k for k in kept if cut.box.distance(k.box) < row.via1_space]
+                if not near:
+                    kept.append(cut)
+                    continue
+                for other in near:
+                    if not all(same_piece(joined[layer], cut.box, other.box) for layer in space):
+                        raise RouteError(net, f": Via1 at {other.box} and {cut.box} lie closer than V1.b "
+                                              f"without Metal1 and Metal2 joining them")
+                self.cell.shapes.remove(cut)
+                self.touched.append(cut.box)
+            self.index = None
+            self.changed()
 
     def pad_metal2(self):
         """Lengthen every Metal2 piece below the area rule, vertically where there is room"""
@@ -315,6 +343,19 @@ class Router(Search):
             self.twins.append((net, twin))
             return [n for n in pending if n != twin]
         return pending
+
+
+def finished(cell, layer, net, space):
+    """A net's shapes on one layer with gaps under the spacing closed, as the finished layout has them"""
+    half = space // 2
+    return cell.region(layer, net).sized(half).sized(-half).merged()
+
+
+def same_piece(region, a, b):
+    """True where one polygon of the region reaches both boxes"""
+    first = db.Region(db.Box(a.x0, a.y0, a.x1, a.y1))
+    second = db.Region(db.Box(b.x0, b.y0, b.x1, b.y1))
+    return not region.interacting(first).interacting(second).is_empty()
 
 
 def merged_area(boxes):
