@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the three later reviews, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
+This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the later reviews and of the block trial, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Findings of the review of the changed plan
      - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
      - medium
      - RESET_B is released at a falling CLK edge, the recovery and removal times are measured at tt and ss and stated, and the phase bench runs a second generator on the same RESET_B with 50 ps of skew.
-     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss, on the schematic and, through signoff's bench ``phases``, on the extracted cell. ``make reset-timing NETLIST=build/extracted/nsddl_ph.spice`` bisects the release against a rising edge to 1 ps on the extracted cell (doc/nsddl_ph_reset.md): the edge is still taken by a release up to 131 ps after it at tt and 209 ps at ss, and surely not from 132 ps and 223 ps. tests/test_reset_timing.py runs the release 1 ps either side of a stated tt boundary.
+     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss, on the schematic and, through signoff's bench ``phases``, on the extracted cell. ``make reset-timing NETLIST=build/extracted/nsddl_ph.spice`` bisects the release against a rising edge to 1 ps on the extracted cell (doc/nsddl_ph_reset.md): the edge is still taken by a release up to 100 ps after it at tt and 162 ps at ss, and surely not from 101 ps and 170 ps (the cell as redrawn with the Metal2 rail margin of finding 28, 2026-12-21). tests/test_reset_timing.py runs the release 1 ps either side of a stated tt boundary.
      - covered
    * - 16
      - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
@@ -198,5 +198,67 @@ The trials of the phase generator showed that the row style cannot route its fli
      - OpenROAD's Metal2 tracks are on a 0.42 um pitch while cells sit on 0.48 um sites, so the number of tracks that one wire blocks depends on the placement, and no single count per cell is right.
      - low
      - The cell's README states the worst case over the placements and the Metal2 area.
-     - cells/nsddl_ph/README.md gives 10.62 um2 of Metal2 and 31 of 35 tracks blocked in the worst of the seven offsets of a site against the track pitch.
+     - tests/test_measure.py counts the tracks that the Metal2 of every built cell blocks, at the pitch of the platform's make_tracks.tcl and in the worst of the seven offsets of a site against it, and prints the figure. Its own cases hold a lone vertical wire (2 tracks), a run across the cell (every track), a wire exactly M2.b from a track and one 5 nm closer, and the worst offset found first and last. cells/nsddl_ph/README.md gives 7.33 um2 of Metal2 and 27 of 35 tracks blocked, after the rail margin of finding 28.
      - covered
+
+Review of the release 2 plan
+----------------------------
+
+These findings change parts that are not built yet, so nothing in this repository covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 24
+     - nsddl_ph lowers DIS 0.19 ns before PRE at the return to precharge (0.18 ns at tt on the cell as redrawn for finding 28). In the balanced flip-flop of the schematic trial, that gap lets stage B reset before stage C has copied it, so both outputs stay high in the next evaluation. The broken cell reads a lower NSD than a working one, so the ratio row would pass on it.
+     - high
+     - nsddl_dff must hold its bit for DIS-to-PRE gaps up to twice the extracted nsddl_ph's at tt and ss. The energy bench drives it from nsddl_ph and fails a run whose outputs are off their rails, and the logic vectors lower DIS one vector before PRE.
+     - nothing yet: nsddl_dff, its timing bench and its logic vectors are not built (brief:cell:nsddl_dff and spec:nsddl_dff_ratio in signoff/pending).
+     - open
+   * - 25
+     - The flip-flop's energy runs take 3 to 4 minutes each, about 10 minutes on 2 cores at two corners and three loads, and a bisection of setup and hold in ``make lib`` about 18 minutes more.
+     - medium
+     - CI runs the flip-flop designs at matched load only, on a walk that holds each ordered pair of bits three times. Constraints are one value each, computed in ``make lib`` on the extracted netlist.
+     - nothing yet: the flip-flop designs of the energy bench and the characteriser are not built.
+     - open
+   * - 26
+     - The domino AND rail discharges through three devices in series, and against a minimum keeper the falling dynamic node was 93% slower with 0.42 um stack devices (tt, 10 fF).
+     - medium
+     - The stack devices are about 1.5 um wide, or the keeper is two minimum pmos in series, with the input pairs balanced at the chosen widths.
+     - nothing yet: domino_and2 and its keeper bench are not built (brief:cell:domino_and2).
+     - open
+   * - 27
+     - The energy bench held domino inputs through discharge into the next cycle, so the next CLK rise would evaluate the old vector again and lower the reference's NSD.
+     - medium
+     - The domino designs get their own CLK, with data from 1 ns after CLK rises and (0, 0) from the CLK fall. A test checks that each domino output rises once per cycle.
+     - nothing yet: the domino designs are not in the energy bench.
+     - open
+
+Block trial of the andor4 netlist
+---------------------------------
+
+A place-and-route trial of the andor4 netlist with the drawn nsddl_ph, run apart from the project with the flow of the plan (follow-pin rails on Metal1, TopMetal1 straps from pdngen, the PDK's fill cells), routed in 19 s and matched LVS with 166 devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 28
+     - signoff's routed check failed M2.b twice inside nsddl_ph. Where a strap crosses a row, pdngen drops a Via1 and Via2 stack on the Metal1 rail whose Metal2 pad is 0.29 um high and centred on the rail, and nsddl_ph's Metal2 came within 0.2 um of the cell's top and bottom edges, 0.055 um from that pad.
+     - high
+     - Cell Metal2 keeps half the Via1 cut, its Metal2 endcap and M2.b from the top and bottom edges, 0.355 um from V1.a, Vn.c1 and Mn.b of the PDK's rule tables (``Row.metal2_rail_margin``). The router refuses every Metal2 square, Via1 pad and M2.d extension beyond it, and icduo.cli stops a build whose finished Metal2 crosses it.
+     - tests/test_metal2.py derives the margin from the rule tables and checks it against 0.355 um, accepts a Metal2 piece exactly at the margin and refuses one 5 nm inside it at the top and at the bottom edge, and requires the Metal2 of a routed case to keep the margin. The same four cases test the build's check. nsddl_ph, redrawn at the same 14.40 um width, has its Metal2 between y = 0.38 um and 3.34 um. Under full-width Metal2 strips 0.29 um high on both rails, the PDK's KLayout deck found no marker in it, against 8 M2.b markers on the cell as drawn before (a probe run on 2026-12-21, recorded in cells/nsddl_ph/README.md). The same probe found that the first redraw had two Via1 of one net 0.065 um apart, which the router now takes out (tests/test_metal2.py, test_close_cuts_dropped and test_path_via1_keep_spacing). In a flow, the routed andor4 block with a strap over nsddl_ph will cover it through signoff's routed check, which is not built yet (icduo:routed in signoff/pending).
+     - covered by tests, open in a flow

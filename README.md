@@ -23,7 +23,7 @@ dnor_x1, nsddl_ph, owddl_and2 and wddl_or2 are built and in the library. nsddl_p
 
 ## Phase generator and reset
 
-Every NSDDL stage takes PRE and DIS from an nsddl_ph, which divides CLK by two: precharge for a whole period, then evaluation in the high half and discharge in the low half of the next one. While RESET_B is low, PRE = DIS = 0 and every dnor_x1 holds its precharged 1. Release RESET_B at a falling CLK edge. The first rising CLK edge after the release then starts an evaluation. A release more than 132 ps (tt) or 223 ps (ss) after a rising CLK edge is taken only by the next rising edge, one period late. Tie the RESET_B of every nsddl_ph of a block together and bring it out as a pin. On the extracted cell, at a 2 ns clock with 50 fF on PRE and DIS, the evaluation window is 0.890 ns at tt and 0.817 ns at ss and the discharge window 0.963 ns and 0.948 ns (signoff's bench `phases`). cells/nsddl_ph/README.md gives the circuit, the timing and the layout.
+Every NSDDL stage takes PRE and DIS from an nsddl_ph, which divides CLK by two: precharge for a whole period, then evaluation in the high half and discharge in the low half of the next one. While RESET_B is low, PRE = DIS = 0 and every dnor_x1 holds its precharged 1. Release RESET_B at a falling CLK edge. The first rising CLK edge after the release then starts an evaluation. A release more than 101 ps (tt) or 170 ps (ss) after a rising CLK edge is taken only by the next rising edge, one period late. Tie the RESET_B of every nsddl_ph of a block together and bring it out as a pin. On the extracted cell, at a 2 ns clock with 50 fF on PRE and DIS, the evaluation window is 0.908 ns at tt and 0.848 ns at ss and the discharge window 0.967 ns and 0.954 ns (signoff's bench `phases`, 2026-12-21). cells/nsddl_ph/README.md gives the circuit, the timing and the layout.
 
 ## Energy study
 
@@ -34,6 +34,7 @@ The energy bench repeats the study of Tables 2.5.1 and 2.5.2 of the report on th
 The machine must already have the following:
 
 - the IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2, with PDK_ROOT exported
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform in $FLOW_HOME/platforms/ihp-sg13g2, with FLOW_HOME exported (the tests read the Metal2 track pitch from its make_tracks.tcl)
 - xschem
 - ngspice
 - KLayout
@@ -97,22 +98,22 @@ The pending list is signoff/pending, one row per open item with its key and reas
 1. Draw cells/NAME/NAME.sch in xschem with the PDK's symbols (sg13g2_pr/sg13_lv_nmos.sym and sg13g2_pr/sg13_lv_pmos.sym, L = 0.13 um). Start xschem with `--rcfile cells/xschemrc` so that the PDK's set-up is loaded. The cell must have VDD and VSS ports, every nmos bulk must be on VSS and every pmos bulk on VDD, or the build stops. The synthesiser draws every gate at Gat.a = 0.13 um, so a device with any other L stops the build with its name.
 2. In a dual-rail cell, end the instance name of every device of the true branch in T and of the false branch in F. Other names are shared devices, so avoid a trailing T or F on them. The synthesiser places the true branch on the left and the false branch as its mirror image on the right, pairing MxT with MxF by name. A device without a twin stops the build with its name.
 3. Write the Verilog model cells/NAME/NAME.v.
-4. Add the cell to CELLS in the Makefile and run `make`. The synthesiser folds wide devices into fingers, places the channel-connected groups side by side, and tries up to 12 placements. On each it routes the nets in turn in GatPoly and Metal1 and rips up the nets that block one that fails. In a cell without mirrored branches it then negotiates for room between all nets. Only when no placement routes in those two layers does it route the placements again with Metal2 over Via1, so a cell that routes in two layers never gains Metal2. Metal2 keeps half its spacing from every cell edge and 0.23 um from every pin, ports stay in Metal1, and the LEF lists every Metal2 shape as an obstruction. The effort is bounded by counts: rip-ups and rounds of negotiation per placement, and grid states expanded per pass over all placements. A cell that cannot be routed within them stops the build with an error that names a net. A series stack with no contact in either row is drawn at the poly pitch, 0.31 um gate to gate, and a gap with a contact at 0.51 um.
+4. Add the cell to CELLS in the Makefile and run `make`. The synthesiser folds wide devices into fingers, places the channel-connected groups side by side, and tries up to 12 placements. On each it routes the nets in turn in GatPoly and Metal1 and rips up the nets that block one that fails. In a cell without mirrored branches it then negotiates for room between all nets. Only when no placement routes in those two layers does it route the placements again with Metal2 over Via1, so a cell that routes in two layers never gains Metal2. Metal2 keeps half its spacing (0.105 um) from the left and right edges, 0.355 um from the top and bottom edges, where a power strap of a block drops its via stack onto the rail, and 0.23 um from every pin, ports stay in Metal1, and the LEF lists every Metal2 shape as an obstruction. Of two Via1 of one net closer than V1.b, one is taken out where the net's Metal1 and Metal2 already join them, and the build stops where they do not. The effort is bounded by counts: rip-ups and rounds of negotiation per placement, and grid states expanded per pass over all placements. A cell that cannot be routed within them stops the build with an error that names a net. A series stack with no contact in either row is drawn at the poly pitch, 0.31 um gate to gate, and a gap with a contact at 0.51 um.
 5. Add the cell to [library] cells in signoff/icduo.toml with a [[cell]] entry that lists its ports, and delete its `brief:cell:NAME` row from signoff/pending.
 6. Run `make views` and commit lef/NAME.lef with the schematic and the model. CI never runs `make views`, and the sign-off's rebuilt check fails when a committed LEF differs from the one just built.
 
 ## Synthesis time
 
-`make benchmark` builds every cell seven times on one core and prints the median. The figures below are from that command on the synthesiser as committed. nsddl_ph was timed while other jobs shared the machine, and dnor_x1 in a separate run on a quieter one. owddl_and2, with the widths of the size search, and wddl_or2 were timed on 2026-12-21 with `python3 -m icduo.benchmark --runs 7 owddl_and2 wddl_or2`, pinned to one core of an otherwise idle machine. A cell over its figure is listed in signoff/pending as perf:CELL.
+`make benchmark` builds every cell seven times on one core and prints the median. The figures below are from that command on the synthesiser as committed. nsddl_ph was timed on 2026-12-21 with `python3 -m icduo.benchmark --runs 7 nsddl_ph`, pinned to one core while other jobs ran on the other cores, after the rail margin of its Metal2 (minimum 119.7 s, maximum 140.8 s). dnor_x1 was timed in a separate run on a quieter machine. owddl_and2, with the widths of the size search, and wddl_or2 were timed on 2026-12-21 with `python3 -m icduo.benchmark --runs 7 owddl_and2 wddl_or2`, pinned to one core of an otherwise idle machine. A cell over its figure is listed in signoff/pending as perf:CELL.
 
 | Cell | Median (s) | Figure (s) |
 |---|---|---|
 | dnor_x1 | 0.24 | |
 | owddl_and2 | 9.52 | 10 |
 | wddl_or2 | 9.79 | 10 |
-| nsddl_ph | 168.6 | 60 |
+| nsddl_ph | 132.8 | 60 |
 
-nsddl_ph spends about 20 s in the GatPoly and Metal1 pass, which stops at its budget of grid states, and about 150 s negotiating in the Metal2 pass.
+In a traced build of 2026-12-21, nsddl_ph spent 26 s in the GatPoly and Metal1 pass, which stops at its budget of grid states, so about 110 s of the median go to the Metal2 pass.
 
 ## Faults
 
