@@ -40,7 +40,7 @@ Note that Ein_k counts charge that flows back into a held-high input as negative
 
 ## Running it
 
-`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design.
+`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before.
 
 ## Results at tt (1.2 V, 27 C)
 
@@ -48,17 +48,17 @@ E_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.55 | 27.71 | 56.59 |
-| maxdev (%) | 251.03 | 429.06 | 2.46 | 3.59 | 3.10 | 3.08 |
+| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.55 | 27.71 | 56.62 |
+| maxdev (%) | 251.03 | 429.06 | 2.46 | 3.59 | 3.10 | 3.07 |
 | sigma (fJ) | 7.152 | 8.240 | 0.419 | 0.499 | 0.455 | 0.961 |
-| NSD (%) | 131.784 | 198.413 | 1.506 | 1.811 | 1.641 | 1.699 |
+| NSD (%) | 131.784 | 198.413 | 1.506 | 1.811 | 1.641 | 1.698 |
 
 E_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 27.27 | 27.00 | 27.53 | 55.86 |
-| maxdev (%) | 3.98 | 3.66 | 4.41 | 3.12 |
+| Eav (fJ) | 27.27 | 27.00 | 27.53 | 55.89 |
+| maxdev (%) | 3.98 | 3.66 | 4.41 | 3.11 |
 | sigma (fJ) | 0.495 | 0.490 | 0.586 | 0.961 |
 | NSD (%) | 1.814 | 1.813 | 2.130 | 1.720 |
 
@@ -66,16 +66,16 @@ E_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 26.18 | 25.92 | 27.16 | 54.41 |
+| Eav (fJ) | 26.18 | 25.92 | 27.16 | 54.44 |
 | maxdev (%) | 8.28 | 7.31 | 8.45 | 3.20 |
 | sigma (fJ) | 0.985 | 0.898 | 1.098 | 0.961 |
-| NSD (%) | 3.763 | 3.466 | 4.040 | 1.766 |
+| NSD (%) | 3.763 | 3.466 | 4.040 | 1.765 |
 
 E_k + Ein_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.05 | 34.20 | 73.26 |
+| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.05 | 34.20 | 73.29 |
 | maxdev (%) | 251.29 | 259.13 | 3.49 | 3.31 | 4.03 | 0.66 |
 | sigma (fJ) | 8.806 | 7.234 | 0.641 | 0.525 | 0.618 | 0.217 |
 | NSD (%) | 123.320 | 118.241 | 1.851 | 1.542 | 1.808 | 0.296 |
@@ -84,7 +84,7 @@ E_k + Ein_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 34.09 | 33.51 | 34.02 | 72.53 |
+| Eav (fJ) | 34.09 | 33.51 | 34.02 | 72.57 |
 | maxdev (%) | 5.13 | 4.97 | 3.37 | 0.67 |
 | sigma (fJ) | 0.894 | 0.714 | 0.559 | 0.217 |
 | NSD (%) | 2.622 | 2.131 | 1.644 | 0.299 |
@@ -93,7 +93,7 @@ E_k + Ein_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 33.01 | 32.42 | 33.65 | 71.08 |
+| Eav (fJ) | 33.01 | 32.42 | 33.65 | 71.12 |
 | maxdev (%) | 8.58 | 8.47 | 5.37 | 0.68 |
 | sigma (fJ) | 1.471 | 1.251 | 0.872 | 0.217 |
 | NSD (%) | 4.456 | 3.858 | 2.590 | 0.305 |
@@ -104,34 +104,34 @@ E_k, matched load, ss
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 4.18 | 3.16 | 21.70 | 21.53 | 21.60 | 43.32 |
+| Eav (fJ) | 4.18 | 3.16 | 21.70 | 21.53 | 21.60 | 43.34 |
 | maxdev (%) | 257.80 | 444.17 | 2.57 | 3.30 | 3.49 | 2.78 |
 | sigma (fJ) | 5.634 | 6.469 | 0.360 | 0.419 | 0.382 | 0.668 |
-| NSD (%) | 134.707 | 204.755 | 1.661 | 1.945 | 1.770 | 1.542 |
+| NSD (%) | 134.707 | 204.755 | 1.661 | 1.945 | 1.770 | 1.541 |
 
 E_k, u05 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 21.25 | 21.08 | 21.46 | 42.74 |
+| Eav (fJ) | 21.25 | 21.08 | 21.46 | 42.75 |
 | maxdev (%) | 4.56 | 3.85 | 4.21 | 2.82 |
 | sigma (fJ) | 0.433 | 0.426 | 0.478 | 0.668 |
-| NSD (%) | 2.037 | 2.021 | 2.227 | 1.563 |
+| NSD (%) | 2.037 | 2.021 | 2.227 | 1.562 |
 
 E_k, u15 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 20.37 | 20.20 | 21.16 | 41.56 |
-| maxdev (%) | 9.07 | 8.36 | 8.37 | 2.90 |
+| Eav (fJ) | 20.37 | 20.20 | 21.16 | 41.57 |
+| maxdev (%) | 9.07 | 8.36 | 8.37 | 2.89 |
 | sigma (fJ) | 0.831 | 0.762 | 0.884 | 0.668 |
-| NSD (%) | 4.080 | 3.774 | 4.175 | 1.607 |
+| NSD (%) | 4.080 | 3.774 | 4.175 | 1.606 |
 
 E_k + Ein_k, matched load, ss
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 5.52 | 4.69 | 27.04 | 26.62 | 26.68 | 56.34 |
+| Eav (fJ) | 5.52 | 4.69 | 27.04 | 26.62 | 26.68 | 56.36 |
 | maxdev (%) | 260.21 | 266.26 | 3.88 | 3.90 | 4.70 | 0.53 |
 | sigma (fJ) | 6.953 | 5.654 | 0.542 | 0.450 | 0.515 | 0.132 |
 | NSD (%) | 125.844 | 120.441 | 2.006 | 1.691 | 1.932 | 0.234 |
@@ -140,16 +140,16 @@ E_k + Ein_k, u05 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 26.60 | 26.18 | 26.53 | 55.76 |
+| Eav (fJ) | 26.60 | 26.18 | 26.53 | 55.77 |
 | maxdev (%) | 5.60 | 5.64 | 3.74 | 0.54 |
 | sigma (fJ) | 0.745 | 0.603 | 0.466 | 0.132 |
-| NSD (%) | 2.801 | 2.303 | 1.755 | 0.237 |
+| NSD (%) | 2.801 | 2.303 | 1.755 | 0.236 |
 
 E_k + Ein_k, u15 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 25.71 | 25.29 | 26.23 | 54.58 |
+| Eav (fJ) | 25.71 | 25.29 | 26.23 | 54.60 |
 | maxdev (%) | 9.20 | 9.31 | 5.29 | 0.55 |
 | sigma (fJ) | 1.211 | 1.035 | 0.712 | 0.132 |
 | NSD (%) | 4.708 | 4.094 | 2.714 | 0.242 |
@@ -158,10 +158,10 @@ E_k + Ein_k, u15 load, ss
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| nsddl_ratio_matched | 398.9 | 514.3 | at least 10 |
-| nsddl_ratio_u05 | 395.0 | 509.0 | at least 10 |
-| nsddl_ratio_u15 | 387.3 | 498.3 | at least 10 |
-| nsddl_nsd_matched_pct | 1.699 | 1.542 | at most 0.91 (stretch) |
+| nsddl_ratio_matched | 399.2 | 514.7 | at least 10 |
+| nsddl_ratio_u05 | 395.3 | 509.3 | at least 10 |
+| nsddl_ratio_u15 | 387.6 | 498.7 | at least 10 |
+| nsddl_nsd_matched_pct | 1.698 | 1.541 | at most 0.91 (stretch) |
 | owddl_and2_nsd_matched_pct | 1.811 | 1.945 | at most 1.14 (stretch) |
 | owddl_gain_matched | 0.832 | 0.854 | at least 3 (stretch) |
 
@@ -173,22 +173,22 @@ E_k of every transition, in fJ, with its deviation from Eav in %:
 
 | Transition | tt | ss |
 |---|---|---|
-| 00-00 | 56.10 (-0.9) | 43.00 (-0.7) |
-| 00-01 | 56.17 (-0.7) | 42.95 (-0.9) |
-| 01-01 | 56.16 (-0.7) | 42.96 (-0.8) |
-| 01-00 | 56.10 (-0.9) | 43.01 (-0.7) |
-| 00-10 | 58.31 (+3.0) | 44.51 (+2.7) |
-| 10-01 | 55.85 (-1.3) | 42.78 (-1.3) |
-| 01-10 | 58.31 (+3.0) | 44.51 (+2.7) |
-| 10-10 | 57.99 (+2.5) | 44.34 (+2.3) |
-| 10-00 | 55.78 (-1.4) | 42.83 (-1.1) |
-| 00-11 | 56.08 (-0.9) | 42.98 (-0.8) |
-| 11-01 | 56.19 (-0.7) | 42.97 (-0.8) |
-| 01-11 | 56.07 (-0.9) | 42.99 (-0.8) |
-| 11-10 | 58.33 (+3.1) | 44.53 (+2.8) |
-| 10-11 | 55.76 (-1.5) | 42.81 (-1.2) |
-| 11-11 | 56.10 (-0.9) | 43.00 (-0.7) |
-| 11-00 | 56.12 (-0.8) | 43.02 (-0.7) |
+| 00-00 | 56.13 (-0.9) | 43.01 (-0.7) |
+| 00-01 | 56.20 (-0.7) | 42.96 (-0.9) |
+| 01-01 | 56.19 (-0.7) | 42.97 (-0.8) |
+| 01-00 | 56.13 (-0.9) | 43.02 (-0.7) |
+| 00-10 | 58.34 (+3.0) | 44.52 (+2.7) |
+| 10-01 | 55.88 (-1.3) | 42.79 (-1.3) |
+| 01-10 | 58.33 (+3.0) | 44.53 (+2.7) |
+| 10-10 | 58.02 (+2.5) | 44.35 (+2.3) |
+| 10-00 | 55.81 (-1.4) | 42.84 (-1.1) |
+| 00-11 | 56.11 (-0.9) | 42.99 (-0.8) |
+| 11-01 | 56.22 (-0.7) | 42.98 (-0.8) |
+| 01-11 | 56.10 (-0.9) | 43.00 (-0.8) |
+| 11-10 | 58.36 (+3.1) | 44.54 (+2.8) |
+| 10-11 | 55.79 (-1.5) | 42.82 (-1.2) |
+| 11-11 | 56.12 (-0.9) | 43.01 (-0.7) |
+| 11-00 | 56.15 (-0.8) | 43.03 (-0.7) |
 
 ## Where the deviation comes from
 
