@@ -5,9 +5,6 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 export PDK := ihp-sg13g2
-# OpenROAD-flow-scripts, whose ihp-sg13g2 platform gives the Metal2 track pitch
-FLOW_HOME ?= /opt/orfs/flow
-export FLOW_HOME
 export PYTHONPATH := $(CURDIR)
 
 VENV ?= .venv

@@ -99,6 +99,12 @@ class Cell:
         return region.merged()
 
 
+def close_gaps(cell, layer, net, space):
+    """One net's shapes on one layer with gaps under space filled"""
+    half = space // 2
+    return cell.region(layer, net).sized(half).sized(-half)
+
+
 def finish(cell, space):
     """Merged shapes of every layer, with same-net gaps under the spacing rule filled"""
     closed = ("Metal1", "GatPoly", "Metal2")
@@ -109,8 +115,7 @@ def finish(cell, space):
         if layer in closed:
             region = db.Region()
             for net in {s.net for s in cell.shapes if s.layer == layer}:
-                half = space[layer] // 2
-                region += cell.region(layer, net).sized(half).sized(-half)
+                region += close_gaps(cell, layer, net, space[layer])
             regions[layer] = region.merged()
         else:
             regions[layer] = cell.region(layer)

@@ -14,7 +14,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_layer(path, layer):
+def read_layer(path, layer, optional=False):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such layout")
@@ -28,7 +28,7 @@ def read_layer(path, layer):
         raise MeasureError(f"{path}: {len(tops)} top cells, expected one")
     index = layout.find_layer(*LAYERS[layer])
     region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
-    if region.is_empty():
+    if region.is_empty() and not optional:
         raise MeasureError(f"{path}: no {layer} shapes")
     return region.merged()
 
@@ -69,12 +69,7 @@ def blocked_tracks(path, pitch, site, wire, space):
     and the number of tracks across the cell at the worst offset.
     """
     width = read_layer(path, "prBoundary").bbox().width()
-    try:
-        metal2 = read_layer(path, "Metal2")
-    except MeasureError as error:
-        if "no Metal2 shapes" not in f"{error}":
-            raise
-        metal2 = db.Region()
+    metal2 = read_layer(path, "Metal2", optional=True)
     spans = [(p.bbox().left, p.bbox().right) for p in metal2.each()]
     reach = wire // 2 + space
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..layout import Box
+from ..layout import Box, close_gaps
 from ..template import SUPPLY_NETS
 from .grid import METAL, METAL2, PIN_PADS, POLY, VIA1, RouteError, merge_touching
 from .search import Search
@@ -249,8 +249,9 @@ class Router(Search):
         """
         row = self.row
         space = {METAL: row.metal_space, METAL2: row.metal2_space}
+        dropped = False
         for net in sorted({s.net for s in self.cell.shapes if s.layer == VIA1}):
-            joined = {layer: finished(self.cell, layer, net, space[layer]) for layer in space}
+            joined = {}
             kept = []
             cuts = sorted((s for s in self.cell.shapes if s.layer == VIA1 and s.net == net), key=lambda s: s.box)
             for cut in cuts:
@@ -258,12 +259,15 @@ class Router(Search):
                 if not near:
                     kept.append(cut)
                     continue
+                joined = joined or {layer: close_gaps(self.cell, layer, net, space[layer]).merged() for layer in space}
                 for other in near:
                     if not all(same_piece(joined[layer], cut.box, other.box) for layer in space):
                         raise RouteError(net, f": Via1 at {other.box} and {cut.box} lie closer than V1.b "
                                               f"without Metal1 and Metal2 joining them")
                 self.cell.shapes.remove(cut)
                 self.touched.append(cut.box)
+                dropped = True
+        if dropped:
             self.index = None
             self.changed()
 
@@ -343,12 +347,6 @@ class Router(Search):
             self.twins.append((net, twin))
             return [n for n in pending if n != twin]
         return pending
-
-
-def finished(cell, layer, net, space):
-    """A net's shapes on one layer with gaps under the spacing closed, as the finished layout has them"""
-    half = space // 2
-    return cell.region(layer, net).sized(half).sized(-half).merged()
 
 
 def same_piece(region, a, b):

@@ -34,7 +34,7 @@ The energy bench repeats the study of Tables 2.5.1 and 2.5.2 of the report on th
 The machine must already have the following:
 
 - the IHP SG13G2 PDK in $PDK_ROOT/ihp-sg13g2, with PDK_ROOT exported
-- OpenROAD-flow-scripts with its ihp-sg13g2 platform in $FLOW_HOME/platforms/ihp-sg13g2, where FLOW_HOME defaults to /opt/orfs/flow (the tests read the Metal2 track pitch from its make_tracks.tcl)
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform in $FLOW_HOME/platforms/ihp-sg13g2, with FLOW_HOME exported (the tests read the Metal2 track pitch from its make_tracks.tcl)
 - xschem
 - ngspice
 - KLayout
