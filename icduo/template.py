@@ -81,6 +81,12 @@ class Row:
         # A Via1 placed on a Metal1 pin keeps Mn_b from every other Metal2
         self.pin_clearance = self.metal2_space + self.up(max(0, self.metal2_width - self.metal_width) / 2)
 
+        # OpenROAD's pin access accepts a Via1 on a Metal1 pin only where a Metal2 stub of three
+        # widths, with its half-width end, leaves the via clear of other Metal2 in some direction.
+        # The escape is as wide as the longer side of a Via1's Metal2 pad in either orientation.
+        self.pin_escape_width = max(self.via1_metal2)
+        self.pin_escape_length = 3 * self.metal2_width + self.metal2_width // 2
+
         # Contacted gate pitch: a gate, a contact and the two gaps between them
         self.pitch = r.dbu_up(r["Gat_a"] + 2 * r["Cnt_f"] + r["Cnt_a"])
         self.half_pitch = self.up(self.pitch / 2)

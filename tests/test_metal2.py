@@ -254,3 +254,58 @@ def test_metal2_near_pins(placed, near):
     metal2 = db.Region(db.Box(*placed))
     print(f"Metal2 at {placed} against a pin at (0, 0, 770, 500), clearance 230 nm: near {near}")
     assert near_pins(metal2, pins, 230) is near
+
+
+def test_pin_escape_from_rules(row):
+    kit = rules.load()
+    width = max(kit["V1_a"] + 2 * kit["Mn_c"], kit["V1_a"] + 2 * kit["Vn_c1"], kit["Mn_a"]) * 1000
+    length = 3.5 * kit["Mn_a"] * 1000
+    print(f"Pin escape {row.pin_escape_width} x {row.pin_escape_length} nm beyond the via centre, "
+          f"expected {width:.0f} x {length:.0f}")
+    assert row.pin_escape_width == round(width) == 290
+    assert row.pin_escape_length == round(length) == 700
+
+
+@pytest.mark.parametrize("gap, free", [(210, True), (205, False)], ids=["at_m2b", "5nm_inside"])
+@pytest.mark.parametrize("side", ["north", "south"])
+def test_pin_escape_spacing(row, gap, free, side):
+    cell = Cell("escape", 4800, ROW_HEIGHT, ["A"])
+    router = Router(cell, row, {}, {}, {"A"}, metal2=True)
+    x, y = 2400, 1890
+    half, length = row.pin_escape_width // 2, row.pin_escape_length
+
+    # Block the other side with net C, then put a wire of net B beside the escape under test
+    if side == "north":
+        cell.add(METAL2, Box(x - 100, y - length, x + 100, y - half - row.metal2_space), "C", routed=True)
+        wire = Box(x + half + gap, y, x + half + gap + 200, y + 600)
+    else:
+        cell.add(METAL2, Box(x - 100, y + half + row.metal2_space, x + 100, y + length), "C", routed=True)
+        wire = Box(x + half + gap, y - 600, x + half + gap + 200, y)
+    cell.add(METAL2, wire, "B", routed=True)
+    router.index = None
+    escape = router.pin_escape(x, y, "A")
+    print(f"{side} escape with net B {gap} nm away: {escape}")
+    assert (escape is not None) is free
+
+
+def test_reserved_escape_keeps_other_metal2_away(row):
+    cell = Cell("escape", 4800, ROW_HEIGHT, ["A"])
+    router = Router(cell, row, {}, {}, {"A"}, metal2=True)
+    x, y = 2400, 1890
+    router.reserve_escape("A", x, y)
+    router.changed()
+    edge = x + row.pin_escape_width // 2
+    clear = Box(edge + row.metal2_space, y, edge + row.metal2_space + 200, y + 400)
+    close = Box(edge + row.metal2_space - 5, y, edge + row.metal2_space + 195, y + 400)
+    print(f"escape {router.escapes['A']}: wire at M2.b {router.conflicts(METAL2, clear, 'B')}, "
+          f"5 nm closer {router.conflicts(METAL2, close, 'B')}")
+    assert router.conflicts(METAL2, clear, "B") == frozenset()
+    assert router.conflicts(METAL2, close, "B") == frozenset({"A"})
+
+    # A routed wire inside the escape is a clash, and ripping the pin's net frees the room
+    cell.add(METAL2, close, "B", routed=True)
+    router.index = None
+    assert any(a.net == "A" and b.net == "B" for a, b in router.clashes())
+    router.rip({"A"})
+    assert "A" not in router.escapes
+    assert router.conflicts(METAL2, clear, "B") == frozenset()

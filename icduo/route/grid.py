@@ -2,7 +2,7 @@
 
 import bisect
 
-from ..layout import Box, centred
+from ..layout import Box, Shape, centred
 
 METAL = "Metal1"
 POLY = "GatPoly"
@@ -46,6 +46,7 @@ class Grid:
         self.index = None
         self.touched = []
         self.axis = axis
+        self.escapes = {}
 
     # Shapes, found through buckets that hold every shape near them
 
@@ -127,13 +128,16 @@ class Grid:
                     return None
                 found.add(shape.net)
 
-        # Keep Metal2 clear of the pins, so that a router above can reach them
+        # Keep Metal2 clear of the pins and of their escapes, so that a router above can reach them
         if layer == METAL2:
             for shape in self.near(METAL, box):
                 if shape.net in self.pins and box.distance(shape.box) < self.row.pin_clearance:
                     if not shape.routed:
                         return None
                     found.add(shape.net)
+            for pinned, escape in self.escapes.items():
+                if pinned != net and box.distance(escape) < self.row.metal2_space:
+                    found.add(pinned)
         elif layer == METAL and net in self.pins and METAL2 in self.layers:
             for shape in self.near(METAL2, box):
                 if box.distance(shape.box) < self.row.pin_clearance:
@@ -250,7 +254,41 @@ class Grid:
         return self.via_conflicts(ix, iy, net, pin) == frozenset()
 
     def pin_shape(self, ix, iy, net):
+        if METAL2 in self.layers and self.pin_escape(self.xs[ix], self.ys[iy], net) is None:
+            return None
         return next((pin for pin in PIN_PADS if self.via_ok(ix, iy, net, pin)), None)
+
+    # Pin escapes
+
+    def escape_boxes(self, x, y):
+        """Metal2 of a Via1 at a pin and its stub, north then south, where they fit the cell"""
+        half = self.row.pin_escape_width // 2
+        length = self.row.pin_escape_length
+        boxes = (Box(x - half, y - half, x + half, y + length), Box(x - half, y - length, x + half, y + half))
+        return [box for box in boxes if self.inside_metal2(box)]
+
+    def escape_conflicts(self, box, net):
+        found = set()
+        for shape in self.near(METAL2, box):
+            if shape.net != net and box.distance(shape.box) < self.row.metal2_space:
+                if not shape.routed:
+                    return None
+                found.add(shape.net)
+        return frozenset(found)
+
+    def pin_escape(self, x, y, net):
+        """The first escape from a pin pad at (x, y) that no other net's Metal2 comes near"""
+        return next((box for box in self.escape_boxes(x, y) if self.escape_conflicts(box, net) == frozenset()), None)
+
+    def reserve_escape(self, net, x, y):
+        """Keep the escape of a pin pad free of other nets' Metal2, the freest one if none is free"""
+        choices = [(box, self.escape_conflicts(box, net)) for box in self.escape_boxes(x, y)]
+        choices = [(len(found), index, box) for index, (box, found) in enumerate(choices) if found is not None]
+        if not choices:
+            raise RouteError(net, f": no room for a Metal2 escape from its pin at ({x}, {y})")
+        box = min(choices)[2]
+        self.escapes[net] = box
+        self.touched.append(box)
 
     # Via1
 
@@ -335,7 +373,10 @@ class Grid:
         return self.runs(path) + [(layer, box) for layer, box in self.via_boxes(path) if layer in self.layers]
 
     def rip(self, nets):
-        """Take the wiring of the nets out again"""
+        """Take the wiring of the nets, and the escapes of their pins, out again"""
+        for net in nets:
+            if net in self.escapes:
+                self.touched.append(self.escapes.pop(net))
         gone = [s for s in self.cell.shapes if s.routed and s.net in nets]
         self.cell.shapes = [s for s in self.cell.shapes if not (s.routed and s.net in nets)]
         self.touched += [s.box for s in gone]
@@ -364,6 +405,11 @@ class Grid:
                     space = max(self.spacing(a.layer, b.box), self.spacing(a.layer, a.box))
                 if a.box.distance(b.box) < space:
                     found.append((a, b))
+        for net, escape in sorted(self.escapes.items()):
+            reserved = Shape(METAL2, escape, net, routed=True)
+            for shape in routed:
+                if shape.layer == METAL2 and shape.net != net and escape.distance(shape.box) < self.row.metal2_space:
+                    found.append((reserved, shape))
         return found
 
 

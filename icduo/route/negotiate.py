@@ -133,6 +133,8 @@ class Router(Search):
             shape = self.pin_shape(ix, iy, net) or self.least_pad(path[-1], net)[0]
             self.commit(net, path)
             self.add_via(net, self.xs[ix], self.ys[iy], shape)
+            if METAL2 in self.layers:
+                self.reserve_escape(net, self.xs[ix], self.ys[iy])
             self.changed()
 
     def least_pad(self, node, net):
