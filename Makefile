@@ -17,7 +17,7 @@ KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells extract views check test signoff benchmark energy owddl-search phases phase-delays reset-timing clean
+.PHONY: all venv netlist cells extract views block pairs check test signoff benchmark energy owddl-search phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -57,10 +57,35 @@ views: cells
 extract: cells
 	signoff extract signoff/icduo.toml $(CELLS) $(KIT_CELLS)
 
-test: cells extract
+# andor4 block placed and routed by OpenROAD on the cells as now drawn, with its GDS merged by KLayout
+PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+BLOCK_THREADS ?= 2
+BLOCK_LEFS = $(CELLS:%=build/lef/%.lef)
+
+build/block/andor4.odb: block/andor4/andor4.v block/andor4/flow.tcl $(CELLS:%=build/gds/%.gds)
+	@test -n "$${FLOW_HOME:-}" || { echo "FLOW_HOME is not set"; exit 1; }
+	@mkdir -p build/block
+	rm -f $@
+	BLOCK_OUT=build/block BLOCK_DIR=block/andor4 BLOCK_THREADS=$(BLOCK_THREADS) CELL_LEFS="$(BLOCK_LEFS)" \
+		openroad -exit -no_init -log build/block/flow.log block/andor4/flow.tcl > /dev/null
+	@test -s $@ || { tail -20 build/block/flow.log; echo "andor4: the flow wrote no database"; exit 1; }
+	@grep '^andor4:' build/block/flow.log
+
+build/block/andor4.gds: build/block/andor4.odb block/andor4/merge_gds.py
+	$(PYTHON) block/andor4/merge_gds.py --def build/block/andor4.def --map $(PLATFORM)/sg13g2.map --out $@ \
+		--lef $(PLATFORM)/lef/sg13g2_tech.lef --lef $(PLATFORM)/lef/sg13g2_stdcell.lef $(BLOCK_LEFS:%=--lef %) \
+		$(CELLS:%=--gds build/gds/%.gds) --gds $(PLATFORM)/gds/sg13g2_stdcell.gds
+
+block: build/block/andor4.gds
+
+# True/false pair capacitance of the block by OpenRCX, cross-checked by Magic, written to doc/andor4_pairs.md
+pairs: block extract
+	$(PYTHON) block/andor4/pairs.py
+
+test: cells extract block
 	$(PYTHON) -m pytest -v
 
-signoff: cells
+signoff: cells block
 	signoff run signoff/icduo.toml
 
 check: test signoff

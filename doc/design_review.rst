@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the later reviews and of the block trial, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
+This is the project's record of the 13 findings of the design review of the icduo plan, and of the cases and findings of the later reviews, of the block trial and of the project's block flow, with the change each one made to the design and the test or sign-off run of this repository that covers it. Most of the library is not built yet, and the covering test of those findings does not exist yet either.
 
 .. list-table::
    :header-rows: 1
@@ -53,14 +53,14 @@ This is the project's record of the 13 findings of the design review of the icdu
      - The andor4 flow without a power grid. Flipped rows leave VDD and VSS in several pieces with no block pins, and routed LVS fails.
      - high
      - pdngen runs before routing with follow-pins on the Metal1 rails, straps on an upper metal, and VDD and VSS block pins.
-     - signoff routed (block DRC and LVS)
-     - not built yet (``icduo:routed`` is pending)
+     - signoff routed (block DRC and LVS) on the block of ``make block``, in which pdngen draws Metal1 follow-pins and TopMetal1 straps that carry the VDD and VSS pins. LVS matches 166 devices.
+     - covered
    * - 8
      - Magic's extraction of the block counts the driver's output strap and the receiver's input shapes, which OpenRCX leaves to the cells. On a short hop the two figures can differ by a factor of about two, and the sign of a mismatch between near-equal nets can flip.
      - medium
      - The cells' own pin-net capacitance is subtracted from Magic's figure, and Ct and Cf of the longest pair are compared rather than their difference.
-     - pytest of the cross-check in pairs.py
-     - not built yet
+     - block/andor4/pairs.py requires Magic's remainder of each rail to lie between 0.95 and 1.9 times OpenRCX's figure, on the longest pair and on the longest pair whose rails differ enough for an exchange to fail (doc/andor4_pairs.md). tests/test_pairs.py fails a factor of 2 either way on each of the four figures and an exchange of the rails, passes the honest case, and runs the whole extraction on the block of ``make block``. Magic's and the platform's RC rules disagree by 1.0 to 2.1 times over the 24 nets of the pairs, so the band holds for the checked pairs only.
+     - covered
    * - 9
      - Energy figures depend on the maximum time step of the transient run, and the oWDDL search would partly optimise integration error.
      - medium
@@ -260,5 +260,27 @@ A place-and-route trial of the andor4 netlist with the drawn nsddl_ph, run apart
      - signoff's routed check failed M2.b twice inside nsddl_ph. Where a strap crosses a row, pdngen drops a Via1 and Via2 stack on the Metal1 rail whose Metal2 pad is 0.29 um high and centred on the rail, and nsddl_ph's Metal2 came within 0.2 um of the cell's top and bottom edges, 0.055 um from that pad.
      - high
      - Cell Metal2 keeps half the Via1 cut, its Metal2 endcap and M2.b from the top and bottom edges, 0.355 um from V1.a, Vn.c1 and Mn.b of the PDK's rule tables (``Row.metal2_rail_margin``). The router refuses every Metal2 square, Via1 pad and M2.d extension beyond it, and icduo.cli stops a build whose finished Metal2 crosses it.
-     - tests/test_metal2.py derives the margin from the rule tables and checks it against 0.355 um, accepts a Metal2 piece exactly at the margin and refuses one 5 nm inside it at the top and at the bottom edge, and requires the Metal2 of a routed case to keep the margin. The same four cases test the build's check. nsddl_ph, redrawn at the same 14.40 um width, has its Metal2 between y = 0.38 um and 3.34 um. Under full-width Metal2 strips 0.29 um high on both rails, the PDK's KLayout deck found no marker in it, against 8 M2.b markers on the cell as drawn before (a probe run on 2026-12-21, recorded in cells/nsddl_ph/README.md). The same probe found that the first redraw had two Via1 of one net 0.065 um apart, which the router now takes out (tests/test_metal2.py, test_close_cuts_dropped and test_path_via1_keep_spacing). In a flow, the routed andor4 block with a strap over nsddl_ph will cover it through signoff's routed check, which is not built yet (icduo:routed in signoff/pending).
-     - covered by tests, open in a flow
+     - tests/test_metal2.py derives the margin from the rule tables and checks it against 0.355 um, accepts a Metal2 piece exactly at the margin and refuses one 5 nm inside it at the top and at the bottom edge, and requires the Metal2 of a routed case to keep the margin. The same four cases test the build's check. nsddl_ph, redrawn at the same 14.40 um width, has its Metal2 between y = 0.38 um and 3.34 um. Under full-width Metal2 strips 0.29 um high on both rails, the PDK's KLayout deck found no marker in it, against 8 M2.b markers on the cell as drawn before (a probe run on 2026-12-21, recorded in cells/nsddl_ph/README.md). The same probe found that the first redraw had two Via1 of one net 0.065 um apart, which the router now takes out (tests/test_metal2.py, test_close_cuts_dropped and test_path_via1_keep_spacing). In the routed andor4 block of ``make block`` two TopMetal1 straps, at x = 22.72 um and 26.52 um, cross nsddl_ph and drop their via stacks on its rails, and signoff's routed check finds no DRC violation in the block (``signoff run signoff/icduo.toml --only ...,routed``, 2026-12-21).
+     - covered
+
+Block flow of the project
+-------------------------
+
+The first run of the project's own andor4 flow (``make block``) stopped in OpenROAD's detailed router before it routed a wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 27 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - 29
+     - ``[ERROR DRT-0073] No access point for phases/RESET_B (nsddl_ph).`` OpenROAD accepts a Via1 on a Metal1 pin only where a Metal2 stub three widths long, with its half-width end, leaves the via clear of other Metal2 in some direction. The RESET_B pad of nsddl_ph, 0.26 by 0.35 um, had cell Metal2 0.27 um above it, 0.28 um to its right and 0.33 um below it, and a Metal2 run ending 0.71 um to its left, all allowed by the 0.23 um pin clearance, so no stub fitted in any direction. Shortening that run by 0.19 um in a copy of the LEF was enough for OpenROAD to find an access point.
+     - high
+     - The router keeps a pin escape free for every Metal1 pin pad of a cell that uses Metal2: a Via1 pad and a stub of 3.5 M2.a (0.70 um) north or south, 0.29 um wide, whose M2.b spacing no other net's Metal2 may enter. A pad is placed only where an escape is free, the escape is reserved with the pad and ripped up with its net, and a wire inside it counts as a clash in negotiation. nsddl_ph was redrawn at the same width with 7.48 um2 of Metal2 in 8 pieces and 21 Via1.
+     - tests/test_metal2.py derives the escape from the rule tables, accepts a neighbour exactly M2.b from it and refuses one 5 nm closer, north and south, and checks the reservation, the clash and the rip-up. tests/test_pin_access.py runs OpenROAD's pin_access on every built cell in R0, MX, MY and R180 and requires an access point on every signal pin, and the nsddl_ph LEF of commit 86fc850 (tests/cases/pin_access/nsddl_ph_boxed.lef) must fail it on RESET_B. signoff's routed check on the andor4 block.
+     - covered
