@@ -1,4 +1,4 @@
-* owddl_and2, hand written
+* owddl_and2, written for the tests
 .subckt owddl_and2 AT AF BT BF YT YF VDD VSS
 Cw0 YT VDD 0.2f
 Cw1 VSS YT 1.5e-16

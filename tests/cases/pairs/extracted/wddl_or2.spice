@@ -1,4 +1,4 @@
-* wddl_or2, hand written
+* wddl_or2, written for the tests
 .subckt wddl_or2 AT AF BT BF YT YF VDD VSS
 Cw0 AT VDD 0.1f
 Cw1 AF AT 5e-17
