@@ -134,7 +134,7 @@ Findings of the review of the changed plan
      - RESET_B released close to a rising CLK edge can start the divider one period late at one corner only, and two generators with 50 ps of clock skew can settle in opposite phases.
      - medium
      - RESET_B is released at a falling CLK edge, the recovery and removal times are measured at tt and ss and stated, and the phase bench runs a second generator on the same RESET_B with 50 ps of skew.
-     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss, on the schematic and, through signoff's bench ``phases``, on the extracted cell. ``make reset-timing NETLIST=build/extracted/nsddl_ph.spice`` bisects the release against a rising edge to 1 ps on the extracted cell (doc/nsddl_ph_reset.md): the edge is still taken by a release up to 100 ps after it at tt and 162 ps at ss, and surely not from 101 ps and 170 ps (the cell as redrawn with the Metal2 rail margin of finding 28, 2026-12-21). tests/test_reset_timing.py runs the release 1 ps either side of a stated tt boundary.
+     - benches/phases.sp releases RESET_B at a falling CLK edge with the second generator 50 ps late and counts 0 reset_errors at tt and ss, on the schematic and, through signoff's bench ``phases``, on the extracted cell. ``make reset-timing NETLIST=build/extracted/nsddl_ph.spice`` bisects the release against a rising edge to 1 ps on the extracted cell (doc/nsddl_ph_reset.md): the edge is still taken by a release up to 98 ps after it at tt and 157 ps at ss, and surely not from 99 ps and 166 ps (the cell as redrawn with the pin escapes of finding 29, 2026-12-21). tests/test_reset_timing.py runs the release 1 ps either side of a stated tt boundary.
      - covered
    * - 16
      - CI time from release 2 passes 60 minutes if the energy bench runs as one sequential process and the constraint tables and fault rebuilds are added.
@@ -198,7 +198,7 @@ The trials of the phase generator showed that the row style cannot route its fli
      - OpenROAD's Metal2 tracks are on a 0.42 um pitch while cells sit on 0.48 um sites, so the number of tracks that one wire blocks depends on the placement, and no single count per cell is right.
      - low
      - The cell's README states the worst case over the placements and the Metal2 area.
-     - tests/test_measure.py counts the tracks that the Metal2 of every built cell blocks, at the pitch of the platform's make_tracks.tcl and in the worst of the seven offsets of a site against it, and prints the figure. Its own cases hold a lone vertical wire (2 tracks), a run across the cell (every track), a wire exactly M2.b from a track and one 5 nm closer, and the worst offset found first and last. cells/nsddl_ph/README.md gives 7.33 um2 of Metal2 and 27 of 35 tracks blocked, after the rail margin of finding 28.
+     - tests/test_measure.py counts the tracks that the Metal2 of every built cell blocks, at the pitch of the platform's make_tracks.tcl and in the worst of the seven offsets of a site against it, and prints the figure. Its own cases hold a lone vertical wire (2 tracks), a run across the cell (every track), a wire exactly M2.b from a track and one 5 nm closer, and the worst offset found first and last. cells/nsddl_ph/README.md gives 7.48 um2 of Metal2 and 26 of 35 tracks blocked, after the rail margin of finding 28 and the pin escapes of finding 29.
      - covered
 
 Review of the release 2 plan
@@ -279,7 +279,7 @@ The first run of the project's own andor4 flow (``make block``) stopped in OpenR
      - Covered by
      - Status
    * - 29
-     - ``[ERROR DRT-0073] No access point for phases/RESET_B (nsddl_ph).`` OpenROAD accepts a Via1 on a Metal1 pin only where a Metal2 stub three widths long, with its half-width end, leaves the via clear of other Metal2 in some direction. The RESET_B pad of nsddl_ph, 0.26 by 0.35 um, had cell Metal2 0.27 um above it, 0.28 um to its right and 0.33 um below it, and a Metal2 run ending 0.71 um to its left, all allowed by the 0.23 um pin clearance, so no stub fitted in any direction. Shortening that run by 0.19 um in a copy of the LEF was enough for OpenROAD to find an access point.
+     - ``[ERROR DRT-0073] No access point for phases/RESET_B (nsddl_ph).`` OpenROAD accepts a Via1 on a Metal1 pin only where a Metal2 stub three widths long, with its half-width end, leaves the via clear of other Metal2 in some direction. The RESET_B pad of nsddl_ph, 0.26 by 0.35 um, had cell Metal2 0.27 um above it, 0.28 um to its right and 0.33 um below it, and a Metal2 run ending 0.71 um to its left, all allowed by the 0.23 um pin clearance, so from the pad's centre no stub fitted in any direction. The cell failed in R0, the orientation it had in the block, and in R180. In MX and MY OpenROAD found an access point at another position on the pad, because its candidates follow the routing tracks, which fall differently on a mirrored cell. Shortening the run on the left by 0.19 um in a copy of the LEF was enough for OpenROAD to find an access point in R0.
      - high
      - The router keeps a pin escape free for every Metal1 pin pad of a cell that uses Metal2: a Via1 pad and a stub of 3.5 M2.a (0.70 um) north or south, 0.29 um wide, whose M2.b spacing no other net's Metal2 may enter. A pad is placed only where an escape is free, the escape is reserved with the pad and ripped up with its net, and a wire inside it counts as a clash in negotiation. nsddl_ph was redrawn at the same width with 7.48 um2 of Metal2 in 8 pieces and 21 Via1.
      - tests/test_metal2.py derives the escape from the rule tables, accepts a neighbour exactly M2.b from it and refuses one 5 nm closer, north and south, and checks the reservation, the clash and the rip-up. tests/test_pin_access.py runs OpenROAD's pin_access on every built cell in R0, MX, MY and R180 and requires an access point on every signal pin, and the nsddl_ph LEF of commit 86fc850 (tests/cases/pin_access/nsddl_ph_boxed.lef) must fail it on RESET_B. signoff's routed check on the andor4 block.

@@ -552,6 +552,14 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+def outside_phrase(count):
+    if count == 0:
+        return "all of them lie inside the band"
+    if count == 1:
+        return "one of them lies outside it"
+    return f"{count} of them lie outside it"
+
+
 def write_report(rows, checks, ratios, command, times, block, spef, report=REPORT):
     worst_row = worst(rows)
     longest = max(rows, key=lambda row: row.length)
@@ -605,10 +613,9 @@ def write_report(rows, checks, ratios, command, times, block, spef, report=REPOR
         "value that passes fails when it is doubled or halved. The band applies to the checked pairs "
         f"only. Over all {len(ratios)} nets of the pairs the ratio runs from {ratios[low_net]:.2f} "
         f"({low_net}) to {ratios[high_net]:.2f} ({high_net}), and "
-        f"{'all of them lie inside the band' if not outside else f'{outside} of them lie outside it'}.",
+        f"{outside_phrase(outside)}.",
         "",
-        "The pairs checked are " + " and ".join(f"{check.row.true}/{check.row.false}, {check.reason}"
-                                                  for check in checks) + ".",
+        " ".join(f"{check.row.true}/{check.row.false} is checked as {check.reason}." for check in checks),
         "",
         "| Net | Magic total (fF) | Cell pins (fF) | Magic less cells (fF) | OpenRCX (fF) | Ratio | "
         "Ratio with the rails exchanged |",

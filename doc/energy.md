@@ -40,7 +40,7 @@ Note that Ein_k counts charge that flows back into a held-high input as negative
 
 ## Running it
 
-`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before.
+`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before. A fourth run of `make energy` on 2026-12-21, on 2 cores in 16 minutes, replaced the columns of nsddl, its transitions and its ratios again, after nsddl_ph was redrawn with pin escapes beside its Metal1 pin pads and extracted again with `make extract`. At tt it lowered Eav of nsddl by 0.02 to 0.03 fJ for E_k and by 0.05 to 0.06 fJ for E_k + Ein_k, at ss it changed Eav by at most 0.01 fJ, and its NSD moved by at most 0.001 points at either corner. The other designs gave the same figures as in the third run.
 
 ## Results at tt (1.2 V, 27 C)
 
@@ -48,8 +48,8 @@ E_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.55 | 27.71 | 56.62 |
-| maxdev (%) | 251.03 | 429.06 | 2.46 | 3.59 | 3.10 | 3.07 |
+| Eav (fJ) | 5.43 | 4.15 | 27.81 | 27.55 | 27.71 | 56.59 |
+| maxdev (%) | 251.03 | 429.06 | 2.46 | 3.59 | 3.10 | 3.08 |
 | sigma (fJ) | 7.152 | 8.240 | 0.419 | 0.499 | 0.455 | 0.961 |
 | NSD (%) | 131.784 | 198.413 | 1.506 | 1.811 | 1.641 | 1.698 |
 
@@ -57,8 +57,8 @@ E_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 27.27 | 27.00 | 27.53 | 55.89 |
-| maxdev (%) | 3.98 | 3.66 | 4.41 | 3.11 |
+| Eav (fJ) | 27.27 | 27.00 | 27.53 | 55.87 |
+| maxdev (%) | 3.98 | 3.66 | 4.41 | 3.12 |
 | sigma (fJ) | 0.495 | 0.490 | 0.586 | 0.961 |
 | NSD (%) | 1.814 | 1.813 | 2.130 | 1.720 |
 
@@ -66,16 +66,16 @@ E_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 26.18 | 25.92 | 27.16 | 54.44 |
+| Eav (fJ) | 26.18 | 25.92 | 27.16 | 54.42 |
 | maxdev (%) | 8.28 | 7.31 | 8.45 | 3.20 |
 | sigma (fJ) | 0.985 | 0.898 | 1.098 | 0.961 |
-| NSD (%) | 3.763 | 3.466 | 4.040 | 1.765 |
+| NSD (%) | 3.763 | 3.466 | 4.040 | 1.766 |
 
 E_k + Ein_k, matched load, tt
 
 | Figure | sr_and2 | sr_nand2 | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|---|---|
-| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.05 | 34.20 | 73.29 |
+| Eav (fJ) | 7.14 | 6.12 | 34.64 | 34.05 | 34.20 | 73.24 |
 | maxdev (%) | 251.29 | 259.13 | 3.49 | 3.31 | 4.03 | 0.66 |
 | sigma (fJ) | 8.806 | 7.234 | 0.641 | 0.525 | 0.618 | 0.217 |
 | NSD (%) | 123.320 | 118.241 | 1.851 | 1.542 | 1.808 | 0.296 |
@@ -84,7 +84,7 @@ E_k + Ein_k, u05 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 34.09 | 33.51 | 34.02 | 72.57 |
+| Eav (fJ) | 34.09 | 33.51 | 34.02 | 72.51 |
 | maxdev (%) | 5.13 | 4.97 | 3.37 | 0.67 |
 | sigma (fJ) | 0.894 | 0.714 | 0.559 | 0.217 |
 | NSD (%) | 2.622 | 2.131 | 1.644 | 0.299 |
@@ -93,7 +93,7 @@ E_k + Ein_k, u15 load, tt
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 33.01 | 32.42 | 33.65 | 71.12 |
+| Eav (fJ) | 33.01 | 32.42 | 33.65 | 71.06 |
 | maxdev (%) | 8.58 | 8.47 | 5.37 | 0.68 |
 | sigma (fJ) | 1.471 | 1.251 | 0.872 | 0.217 |
 | NSD (%) | 4.456 | 3.858 | 2.590 | 0.305 |
@@ -122,7 +122,7 @@ E_k, u15 load, ss
 
 | Figure | scwddl_and2 | owddl_and2 | wddl_or2 | nsddl |
 |---|---|---|---|---|
-| Eav (fJ) | 20.37 | 20.20 | 21.16 | 41.57 |
+| Eav (fJ) | 20.37 | 20.20 | 21.16 | 41.58 |
 | maxdev (%) | 9.07 | 8.36 | 8.37 | 2.89 |
 | sigma (fJ) | 0.831 | 0.762 | 0.884 | 0.668 |
 | NSD (%) | 4.080 | 3.774 | 4.175 | 1.606 |
@@ -158,9 +158,9 @@ E_k + Ein_k, u15 load, ss
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| nsddl_ratio_matched | 399.2 | 514.7 | at least 10 |
-| nsddl_ratio_u05 | 395.3 | 509.3 | at least 10 |
-| nsddl_ratio_u15 | 387.6 | 498.7 | at least 10 |
+| nsddl_ratio_matched | 398.9 | 514.6 | at least 10 |
+| nsddl_ratio_u05 | 395.0 | 509.3 | at least 10 |
+| nsddl_ratio_u15 | 387.3 | 498.6 | at least 10 |
 | nsddl_nsd_matched_pct | 1.698 | 1.541 | at most 0.91 (stretch) |
 | owddl_and2_nsd_matched_pct | 1.811 | 1.945 | at most 1.14 (stretch) |
 | owddl_gain_matched | 0.832 | 0.854 | at least 3 (stretch) |
@@ -173,22 +173,22 @@ E_k of every transition, in fJ, with its deviation from Eav in %:
 
 | Transition | tt | ss |
 |---|---|---|
-| 00-00 | 56.13 (-0.9) | 43.01 (-0.7) |
-| 00-01 | 56.20 (-0.7) | 42.96 (-0.9) |
-| 01-01 | 56.19 (-0.7) | 42.97 (-0.8) |
-| 01-00 | 56.13 (-0.9) | 43.02 (-0.7) |
-| 00-10 | 58.34 (+3.0) | 44.52 (+2.7) |
-| 10-01 | 55.88 (-1.3) | 42.79 (-1.3) |
-| 01-10 | 58.33 (+3.0) | 44.53 (+2.7) |
-| 10-10 | 58.02 (+2.5) | 44.35 (+2.3) |
-| 10-00 | 55.81 (-1.4) | 42.84 (-1.1) |
-| 00-11 | 56.11 (-0.9) | 42.99 (-0.8) |
-| 11-01 | 56.22 (-0.7) | 42.98 (-0.8) |
-| 01-11 | 56.10 (-0.9) | 43.00 (-0.8) |
-| 11-10 | 58.36 (+3.1) | 44.54 (+2.8) |
-| 10-11 | 55.79 (-1.5) | 42.82 (-1.2) |
-| 11-11 | 56.12 (-0.9) | 43.01 (-0.7) |
-| 11-00 | 56.15 (-0.8) | 43.03 (-0.7) |
+| 00-00 | 56.11 (-0.9) | 43.01 (-0.7) |
+| 00-01 | 56.17 (-0.7) | 42.96 (-0.9) |
+| 01-01 | 56.17 (-0.7) | 42.97 (-0.8) |
+| 01-00 | 56.10 (-0.9) | 43.02 (-0.7) |
+| 00-10 | 58.31 (+3.0) | 44.52 (+2.7) |
+| 10-01 | 55.86 (-1.3) | 42.79 (-1.3) |
+| 01-10 | 58.31 (+3.0) | 44.53 (+2.7) |
+| 10-10 | 58.00 (+2.5) | 44.35 (+2.3) |
+| 10-00 | 55.79 (-1.4) | 42.84 (-1.1) |
+| 00-11 | 56.08 (-0.9) | 43.00 (-0.8) |
+| 11-01 | 56.19 (-0.7) | 42.98 (-0.8) |
+| 01-11 | 56.08 (-0.9) | 43.00 (-0.8) |
+| 11-10 | 58.33 (+3.1) | 44.54 (+2.8) |
+| 10-11 | 55.76 (-1.5) | 42.83 (-1.2) |
+| 11-11 | 56.10 (-0.9) | 43.01 (-0.7) |
+| 11-00 | 56.13 (-0.8) | 43.03 (-0.7) |
 
 ## Where the deviation comes from
 

@@ -8,5 +8,5 @@ Recovery is the latest release before the edge at which the edge is still taken.
 
 | Corner | Section of cornerMOSlv.lib | VDD (V) | Temperature (C) | Netlist | Recovery (ps) | Removal (ps) |
 |---|---|---|---|---|---|---|
-| tt | `mos_tt` | 1.20 | 27 | extracted, `build/extracted/nsddl_ph.spice` | -100 | 101 |
-| ss | `mos_ss` | 1.08 | 125 | extracted, `build/extracted/nsddl_ph.spice` | -162 | 170 |
+| tt | `mos_tt` | 1.20 | 27 | extracted, `build/extracted/nsddl_ph.spice` | -98 | 99 |
+| ss | `mos_ss` | 1.08 | 125 | extracted, `build/extracted/nsddl_ph.spice` | -157 | 166 |

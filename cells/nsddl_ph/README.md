@@ -36,10 +36,10 @@ The latches take their clock from a two-inverter buffer, so the master keeper cl
 
 | Corner | Recovery (ps after the edge) | Removal (ps after the edge) |
 |---|---|---|
-| tt (1.20 V, 27 C) | 100 | 101 |
-| ss (1.08 V, 125 C) | 162 | 170 |
+| tt (1.20 V, 27 C) | 98 | 99 |
+| ss (1.08 V, 125 C) | 157 | 166 |
 
-The figures come from `make reset-timing NETLIST=build/extracted/nsddl_ph.spice` on the netlist that `signoff extract` wrote from the drawn cell, which writes doc/nsddl_ph_reset.md. That report gives recovery with the opposite sign (-100 and -162 ps), because it counts recovery before the edge. The figures are from the cell as drawn with the rail margin of its Metal2 (2026-12-21). Before the margin they were 131 and 132 ps at tt and 209 and 223 ps at ss.
+The figures come from `make reset-timing NETLIST=build/extracted/nsddl_ph.spice` on the netlist that `signoff extract` wrote from the drawn cell, which writes doc/nsddl_ph_reset.md. That report gives recovery with the opposite sign (-98 and -157 ps), because it counts recovery before the edge. The figures are from the cell as drawn with the pin escapes of its Metal2 (run of 2026-12-21). On the cell with the rail margin and without the pin escapes they were 100 and 101 ps at tt and 162 and 170 ps at ss, and before the rail margin 131 and 132 ps at tt and 209 and 223 ps at ss.
 
 ## Circuit
 
@@ -70,22 +70,22 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um. The drivers are sp
 
 ## Figures
 
-signoff runs the bench `phases` (benches/phases.sp, with `python3 -m icduo.measure.phases` as its post script) on the extracted cell at tt and ss, and judges the rows ph_evaluation, ph_discharge, ph_glitch and ph_reset. The bench has a 2 ns clock with 50 ps edges and 50 fF on PRE and on DIS. The extracted figures below are from `make phases NETLIST=build/extracted/nsddl_ph.spice` on the cell as drawn with the rail margin of its Metal2 (2026-12-21), and `make check` gave the same four figures at both corners in signoff's report. The schematic figures are from `make phases` on the current schematic.
+signoff runs the bench `phases` (benches/phases.sp, with `python3 -m icduo.measure.phases` as its post script) on the extracted cell at tt and ss, and judges the rows ph_evaluation, ph_discharge, ph_glitch and ph_reset. The bench has a 2 ns clock with 50 ps edges and 50 fF on PRE and on DIS. The extracted figures below are from `make phases NETLIST=build/extracted/nsddl_ph.spice` on the cell as drawn with the pin escapes of its Metal2, after `make extract` (run of 2026-12-21). `make check` has not been run on this layout, so signoff's report has not confirmed them yet. The schematic figures are from `make phases` on the current schematic, which the redraw did not change, and were not run again.
 
 | Figure | Limit | tt, extracted | ss, extracted | tt, schematic | ss, schematic |
 |---|---|---|---|---|---|
-| eval_ns, PRE high and DIS low | at least 0.8 | 0.9078 | 0.8480 | 0.9382 | 0.9024 |
-| discharge_ns, PRE and DIS high | at least 0.8 | 0.9674 | 0.9536 | 0.9688 | 0.9559 |
-| glitch_pct, highest DIS in evaluation | at most 10 | 0.014 | 0.020 | 0.018 | 0.016 |
+| eval_ns, PRE high and DIS low | at least 0.8 | 0.9153 | 0.8602 | 0.9382 | 0.9024 |
+| discharge_ns, PRE and DIS high | at least 0.8 | 0.9673 | 0.9534 | 0.9688 | 0.9559 |
+| glitch_pct, highest DIS in evaluation | at most 10 | 0.029 | 0.040 | 0.018 | 0.016 |
 | reset_errors, cycles out of phase after the release | 0 | 0 | 0 | 0 | 0 |
 
-The wiring of the layout delays the rise of PRE more than the rise of DIS, so the evaluation window loses 30 ps at tt and 54 ps at ss against the schematic. At ss it keeps 48 ps above its limit. Before the rail margin, the drawn cell lost 49 ps and 86 ps, and kept 17 ps at ss.
+The wiring of the layout delays the rise of PRE more than the rise of DIS, so the evaluation window loses 23 ps at tt and 42 ps at ss against the schematic. At ss it keeps 60 ps above its limit. Before the pin escapes the drawn cell lost 30 ps and 54 ps, and before the rail margin 49 ps and 86 ps, when it kept only 17 ps at ss.
 
 eval_ns and discharge_ns are the shortest over 8 data cycles. reset_errors counts those of the 8 data cycles after the release whose PRE or DIS is out of the phase that a data source reset at the same moment expects. The run starts one generator from Q = 1 and a second one on the same RESET_B from Q = 0 with its CLK 50 ps later, and releases RESET_B at a falling CLK edge, so both generators are shown to run in step. The same run with RESET_B held high counts 8 errors (tests/test_phases.py), which shows that the figure can fail.
 
 The two starts are set by .ic lines on the inner nets q, qb, m1 and m2 of each generator. ngspice only warns when such a net does not exist, as after an extraction that renamed it, and both generators then start alike. For that reason the run fails when the log holds that warning, or when PRE of X1 is not high and PRE of X2 is not low at the first RESET_B fall or CLK rise. The extracted netlist keeps all four names.
 
-A second measurement checks eval_ns and discharge_ns at tt each on its own. benches/phase_delays.sp measures, in a separate run, the delays from the CLK pin to PRE and DIS, and half a period corrected by them must give each window to within 5 ps (`make phase-delays`, `python3 -m icduo.measure.phase_delays`). On the extracted netlist (`make phase-delays NETLIST=build/extracted/nsddl_ph.spice`) the delays are 354.1 ps (CLK rise to PRE rise), 261.8 ps (CLK fall to DIS rise), 229.3 ps (CLK rise to DIS fall) and 412.8 ps (CLK rise to PRE fall), and they give eval_ns and discharge_ns to within 0.01 ps (2026-12-21).
+A second measurement checks eval_ns and discharge_ns at tt each on its own. benches/phase_delays.sp measures, in a separate run, the delays from the CLK pin to PRE and DIS, and half a period corrected by them must give each window to within 5 ps (`make phase-delays`, `python3 -m icduo.measure.phase_delays`). On the extracted netlist (`make phase-delays NETLIST=build/extracted/nsddl_ph.spice`, run of 2026-12-21 on the cell with the pin escapes) the delays are 346.7 ps (CLK rise to PRE rise), 261.9 ps (CLK fall to DIS rise), 229.3 ps (CLK rise to DIS fall) and 412.9 ps (CLK rise to PRE fall), and they give eval_ns and discharge_ns to within 0.01 ps. Before the pin escapes they were 354.1, 261.8, 229.3 and 412.8 ps.
 
 ## Extracted netlists
 
@@ -107,20 +107,24 @@ The synthesiser orders the 38 devices (44 fingers) into channel-connected groups
 |---|---|
 | Width | 14.40 um, 30 sites |
 | Area | 54.43 um2 |
-| Metal2 area | 7.33 um2 in 10 pieces, with 25 Via1 |
-| Metal2 extent | y = 0.38 um to 3.34 um |
+| Metal2 area | 7.48 um2 in 8 pieces, with 21 Via1 |
+| Metal2 extent | y = 0.38 um to 3.40 um |
 | Nets in Metal2 | ck, ckb, m1, m2, pb and q |
-| OpenROAD Metal2 tracks blocked, worst case | 27 of the 35 vertical tracks across the cell |
+| OpenROAD Metal2 tracks blocked, worst case | 26 of the 35 vertical tracks across the cell |
 
-The area, pieces, cuts and nets are printed by `make` (`icduo: nsddl_ph Metal2 ...`), and the track count by `tests/test_measure.py` (test_built_cell_metal2_tracks), both from the build of 2026-12-21 with the rail margin below. The Metal2 of the six nets runs horizontally as well as vertically, because five or six nets must cross between the latches. A vertical Metal2 track of the flow counts as blocked when a 0.20 um wire on it would come closer than 0.21 um (M2.b) to the cell's Metal2 anywhere along the cell's height. The pitch, 0.42 um, is read from the platform's make_tracks.tcl, and the count is the largest over the seven offsets that a 0.48 um site can have against it. The horizontal runs block most tracks, so a router that crosses the cell in Metal2 must change to Metal3.
+The area, pieces, cuts and nets are printed by `make` (`icduo: nsddl_ph Metal2 ...`), and the track count by `.venv/bin/python -m pytest -s -q tests/test_measure.py -k metal2_tracks` (test_built_cell_metal2_tracks), both from the build of 2026-12-21 with the rail margin and the pin escapes below. The extent was read from the Metal2 obstructions of that build's LEF. The Metal2 of the six nets runs horizontally as well as vertically, because five or six nets must cross between the latches. A vertical Metal2 track of the flow counts as blocked when a 0.20 um wire on it would come closer than 0.21 um (M2.b) to the cell's Metal2 anywhere along the cell's height. The pitch, 0.42 um, is read from the platform's make_tracks.tcl, and the count is the largest over the seven offsets that a 0.48 um site can have against it. The horizontal runs block most tracks, so a router that crosses the cell in Metal2 must change to Metal3.
 
 Metal2 keeps half its spacing (0.105 um) from the left and right edges, so abutted cells cannot violate M2.b. It keeps 0.355 um from the top and bottom edges, because a power strap that crosses the row drops a Via1 and Via2 stack on the rail, whose Metal2 pad is 0.29 um high and centred on the rail. The margin is half the Via1 cut, its Metal2 endcap and M2.b (0.095 + 0.05 + 0.21 um), each read from the PDK's rule tables. Metal2 also keeps at least 0.23 um from the Metal1 of every pin, so OpenROAD can drop a Via1 onto each pin. CLK, RESET_B, PRE and DIS stay in Metal1, and all of their Metal1 is pin.
 
-Where a path climbs to Metal2 and drops back to Metal1 a few grid steps further on, it leaves two Via1 of one net closer than V1.b (0.22 um). The first redraw with the rail margin had one such pair, 0.065 um apart near the right edge, which the PDK's DRC deck flagged. The router now takes out one cut of such a pair where the net's finished Metal1 and Metal2 already join the two, and stops with an error that names the net where they do not. In nsddl_ph it took out one cut.
+The clearance alone does not let OpenROAD reach a pin. Its pin access accepts a Via1 on a Metal1 pin only where a Metal2 stub three widths long can leave the via in some direction and still keep M2.b from every other Metal2. In the cell as drawn before the pin escapes, the Metal2 of other nets ran past the RESET_B pad on all four sides, and the detailed router of the andor4 block flow found no access point for RESET_B. The router therefore keeps a pin escape free beside every Metal1 pin pad of a cell with Metal2 (CLK and RESET_B here, the inputs that would otherwise be GatPoly only). An escape is a Via1 position on the pad with a Metal2 stub 0.70 um long to the north or south and 0.29 um wide, the longer side of a Via1's Metal2 pad. The Metal2 of every other net keeps M2.b (0.21 um) from it. The router reserves the north stub when it is free and the south one otherwise, and drops the reservation when it rips the net up.
 
-A DRC probe placed the cell under full-width Metal2 strips 0.29 um high, centred on both rails, as the worst case of pdngen's rail via pads, and ran the PDK's KLayout deck (run_drc.py with --no_density, main and maximal rules, on one core). The cell as drawn now gave no marker, bare and under the strips. The cell as drawn before the margin gave 8 M2.b markers against the strips, all 0.055 um away, and its Metal2 overlapped the VDD strip by 5 nm, which merges it into the pad and would short that net to VDD in a block.
+tests/test_pin_access.py places every built cell in OpenROAD once in each row orientation (R0, MX, MY and R180), runs its pin access and requires an access point on every signal pin. It also keeps the LEF of the cell as drawn before the escapes as tests/cases/pin_access/nsddl_ph_boxed.lef, which must fail on RESET_B. In its run of 2026-12-21 (`.venv/bin/python -m pytest -s -q tests/test_pin_access.py`) every signal pin of the four cells was reachable in all four orientations, and the old LEF had no access point for RESET_B in R0 and R180.
 
-Before the rail margin, the cell was drawn at the same width with 10.62 um2 of Metal2 in 8 pieces and 27 Via1, with horizontal Metal2 runs from y = 0.20 um and up to y = 3.64 um, 0.055 um from such a pad. A place-and-route trial of the andor4 netlist, run apart from the project, failed M2.b twice inside the cell for that reason. The test measurement gives 30 blocked tracks of 35 on that layout, where this README gave 31 from a count that was not kept.
+Where a path climbs to Metal2 and drops back to Metal1 a few grid steps further on, it leaves two Via1 of one net closer than V1.b (0.22 um). The first redraw with the rail margin had one such pair, 0.065 um apart near the right edge, which the PDK's DRC deck flagged. The router now takes out one cut of such a pair where the net's finished Metal1 and Metal2 already join the two, and stops with an error that names the net where they do not. In nsddl_ph it took out one cut in the build with the rail margin and two in the build with the pin escapes (a traced build of 2026-12-21 that counted the cuts, 23 before and 21 after).
+
+A DRC probe placed the cell under full-width Metal2 strips 0.29 um high, centred on both rails, as the worst case of pdngen's rail via pads, and ran the PDK's KLayout deck (run_drc.py with --no_density, main and maximal rules, on one core). The cell as drawn with the margin and before the pin escapes gave no marker, bare and under the strips. The probe has not been run again on the cell with the pin escapes. In the andor4 block of `make block` (2026-12-21), two TopMetal1 straps cross the cell as drawn now and drop their via stacks on both rails, and signoff's routed check found no DRC violation in the block. The cell as drawn before the margin gave 8 M2.b markers against the strips, all 0.055 um away, and its Metal2 overlapped the VDD strip by 5 nm, which merges it into the pad and would short that net to VDD in a block.
+
+Before the rail margin, the cell was drawn at the same width with 10.62 um2 of Metal2 in 8 pieces and 27 Via1, with horizontal Metal2 runs from y = 0.20 um and up to y = 3.64 um, 0.055 um from such a pad. A place-and-route trial of the andor4 netlist, run apart from the project, failed M2.b twice inside the cell for that reason. The test measurement gives 30 blocked tracks of 35 on that layout, where this README gave 31 from a count that was not kept. With the margin and before the pin escapes, the cell had 7.33 um2 of Metal2 in 10 pieces with 25 Via1, from y = 0.38 um to 3.34 um, and blocked 27 tracks of 35.
 
 Why Metal2 is needed: the row style draws one gate column per slot shared by both rows, with the diffusion rows at fixed heights. At the cut between the latches five or six nets must cross a channel with room for about four Metal1 tracks, and every stage output that joins its nmos and pmos drains in Metal1 closes the channel. The clocked stacks of the C2MOS stages put ck and ckb on the two rows of one gate column, each with its own gate contact beside gates 0.31 um away. An exact CP-SAT model of the row, run apart from the project, found no routing in GatPoly and Metal1 for the flip-flop alone on any placement tried, and the router of this project finds none in those two layers within its budget. sg13g2_dfrbpq_1 gets by with diffusion islands at several heights and GatPoly run sideways under its devices, which the row style does not draw.
 
