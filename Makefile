@@ -17,7 +17,7 @@ KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 
-.PHONY: all venv netlist cells extract views block pairs check test signoff benchmark energy owddl-search phases phase-delays reset-timing clean
+.PHONY: all venv netlist cells extract lib lib-midpoints verilog kit-comparison views block pairs check test signoff benchmark energy owddl-search phases phase-delays reset-timing clean
 
 all: cells
 	@echo "built: $(CELLS)"
@@ -48,14 +48,44 @@ $(CELLS:%=build/gds/%.gds): build/gds/%.gds: build/netlist/%.spice $(SYNTHESISER
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-# Committed views, refreshed on purpose and never by CI
-views: cells
-	mkdir -p lef
-	cp build/lef/*.lef lef/
 
 # Extracted netlists of the library cells and the PDK cells, which the project's own benches and tests simulate
 extract: cells
 	signoff extract signoff/icduo.toml $(CELLS) $(KIT_CELLS)
+
+# Liberty of the library cells at the CI corners, one ngspice process per core
+LIB_JOBS ?= $(shell nproc)
+LIBS := build/lib/icduo_typ_1p20V_27C.lib build/lib/icduo_slow_1p08V_125C.lib
+CHARACTERISER := icduo/measure/char.py icduo/measure/liberty.py icduo/measure/ngspice.py icduo/measure/reset_timing.py \
+	icduo/measure/precharge_timing.py benches/precharge_timing.sp
+
+$(LIBS) &: $(CELLS:%=build/gds/%.gds) $(CHARACTERISER) signoff/icduo.limits.toml $(VENV)/stamp
+	signoff extract signoff/icduo.toml $(CELLS)
+	$(PYTHON) -m icduo.measure.char --jobs $(LIB_JOBS) $(CELLS)
+
+lib: $(LIBS)
+
+# Midpoints of every table against the straight line between its index points, never run by CI
+lib-midpoints: extract
+	$(PYTHON) -m icduo.measure.char --midpoints --jobs $(LIB_JOBS) $(CELLS)
+
+# Verilog models: the behaviour of cells/CELL/CELL.v with a specify block from the typical Liberty
+TYPICAL_LIB := build/lib/icduo_typ_1p20V_27C.lib
+VIEW_SOURCES := $(wildcard icduo/views/*.py)
+MODELS := $(CELLS:%=build/verilog/%.v)
+
+$(foreach cell,$(CELLS),$(eval build/verilog/$(cell).v: cells/$(cell)/$(cell).v))
+$(MODELS): build/verilog/%.v: $(TYPICAL_LIB) $(VIEW_SOURCES) $(VENV)/stamp
+	$(PYTHON) -m icduo.views.verilog --lib $(TYPICAL_LIB) --corner tt --out build/verilog $*
+
+verilog: $(MODELS)
+
+# Committed views, refreshed on purpose and never by CI
+views: cells lib verilog
+	mkdir -p lef lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp $(MODELS) verilog/
 
 # andor4 block placed and routed by OpenROAD on the cells as now drawn, with its GDS merged by KLayout
 PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
@@ -85,7 +115,7 @@ pairs: block extract
 test: cells extract block
 	$(PYTHON) -m pytest -v
 
-signoff: cells block
+signoff: cells block lib verilog
 	signoff run signoff/icduo.toml
 
 check: test signoff
@@ -127,6 +157,15 @@ phase-delays: venv build/netlist/nsddl_ph.spice
 # Without NETLIST it takes the extracted netlist if one is built, else the schematic one.
 reset-timing: venv build/netlist/nsddl_ph.spice
 	$(PYTHON) -m icduo.measure.reset_timing $(if $(NETLIST),--netlist $(NETLIST))
+
+# Area, delay and energy of the cells beside the PDK's nearest cells, written to doc/kit_comparison.md, never run by CI
+kit-comparison: lib
+	$(PYTHON) -m icduo.views.compare
+
+# PRE pulse width and IN setup of the extracted dnor_x1, written to doc/dnor_x1_timing.md and never run by CI
+.PHONY: precharge-timing
+precharge-timing: extract
+	$(PYTHON) -m icduo.measure.precharge_timing
 
 clean:
 	rm -rf build

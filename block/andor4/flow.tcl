@@ -32,7 +32,7 @@ pdngen
 # Signal pins on the die edge
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
 
-# Placement without timing, since the cells have no Liberty yet
+# Placement without timing, since the block has no timing constraints
 global_placement -density 0.60
 detailed_placement
 check_placement -verbose

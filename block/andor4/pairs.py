@@ -576,8 +576,8 @@ def write_report(rows, checks, ratios, command, times, block, spef, report=REPOR
         f"OpenRCX extracts the routed block (`{shown(block / 'andor4.odb')}`) with the platform's "
         f"`rcx_patterns.rules` and writes `{shown(spef)}`. Ct and Cf are the total capacitance of the "
         "true and the false net of each pair, which is the routed wire to ground plus its coupling to "
-        "every other net. Cell pin and cell-internal capacitance are not included, because the cells "
-        "have no Liberty yet. The mismatch is 100 |Ct - Cf| / max(Ct, Cf). The lengths are the routed "
+        "every other net. Cell pin and cell-internal capacitance are not included, so the figures "
+        "measure the routing alone. The mismatch is 100 |Ct - Cf| / max(Ct, Cf). The lengths are the routed "
         "centre lines of each net in the DEF, without vias and patches, and pairs are ranked by the "
         "sum of their two lengths. No limit applies to these figures.",
         "",

@@ -1,0 +1,1 @@
+"""Views derived from the characterised library: the Liberty reader and the Verilog models"""

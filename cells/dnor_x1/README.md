@@ -63,6 +63,17 @@ python3 -m icduo.measure.sizing
 
 The held 1 is measured with 2 fF on OUT and IN low, after 20 ns each of precharge, discharge and precharge, and it is the lowest level during the following 20 ns of evaluation. It sits above VDD because the rising edge of PRE couples into OUT through the gate-drain capacitance of M1 once M1 has turned off. The level is 107.9% of VDD at tt and 107.7% at ss. Leakage lowers it by a few millivolts over the 20 ns.
 
+## Timing rules
+
+signoff does not simulate two rules of dnor_x1, because its arcs check finds no allowed input sequence that shows them (it says so in a note). PRE must stay low long enough to precharge OUT from a discharged 0, and a falling IN must reach 0 before evaluation starts, or it discharges part of the precharged 1. Both are measured on the extracted netlist by `make precharge-timing`, which writes doc/dnor_x1_timing.md and build/precharge_timing/dnor_x1.json. OUT drives 10 fF, every input edge is a straight ramp of 100 ps from 20% to 80%, and times are taken between 50% crossings. A run passes when OUT is at least 90% of VDD at the end of a 20 ns evaluation window, which is the criterion of signoff's logic check. Each figure is found by bisection to 1 ps, and runs 5 ps to either side of it fail and pass as they should. The figures below are from the run of 2026-12-21.
+
+| Rule | tt (1.20 V, 27 C) | ss (1.08 V, 125 C) |
+|---|---|---|
+| Minimum PRE low time from a discharged OUT, with IN low (ps) | 221 | 303 |
+| Setup of a falling IN to the rise of PRE (ps) | -70 | -96 |
+
+The setup is negative, so IN may still fall up to 70 ps (tt) or 96 ps (ss) after PRE rises. In that time M2 and M3 conduct together only briefly, and the charge they take from OUT stays within the 10% of VDD that the criterion allows. A rising IN has no setup, because M2 keeps the pull-down off while PRE is low and a rise after PRE is an ordinary evaluation. In the andor4 block, PRE is low for a whole CLK period and the inputs must already be 0 while PRE is low, so both rules hold with a wide margin. A load above 10 fF will need a longer PRE low time.
+
 ## Views
 
 | File | Contents |
@@ -76,4 +87,4 @@ The held 1 is measured with 2 fF on OUT and IN low, after 20 ns each of precharg
 
 ## Limits
 
-The sizing figures are from the schematic without layout parasitics, at tt and ss only. The ff corner, other temperatures and supplies, evaluation phases longer than 20 ns, and loads other than 10 fF and 2 fF were not run. The layout is judged by `signoff run signoff/icduo.toml` (DRC, abutment, LVS, extraction, LEF, and the logic check on the extracted netlist at tt and ss), but the delay comparison has not been repeated on the extracted netlist. There is no Liberty view yet.
+The sizing figures are from the schematic without layout parasitics, at tt and ss only. The ff corner, other temperatures and supplies, evaluation phases longer than 20 ns, and loads other than 10 fF and 2 fF were not run. The layout is judged by `signoff run signoff/icduo.toml` (DRC, abutment, LVS, extraction, LEF, and the logic check on the extracted netlist at tt and ss), but the delay comparison of the sizing run has not been repeated on the extracted netlist. doc/kit_comparison.md sets the extracted cell's Liberty delays and energy beside those of sg13g2_nand2_1 from the PDK's Liberty. The Liberty view of the extracted cell, with its delay, slew and energy tables at tt and ss, is written by `make lib` (see the Liberty section of the top-level README).

@@ -100,4 +100,4 @@ The limit of both the output row and the input row (worst pair) is 3%.
 
 ## Limits
 
-The balance figures come from the extracted netlist at tt and ss only. The size search and its delay limit ran at tt only. The energy figures at tt and ss are in doc/energy.md. The cell has no Liberty view yet.
+The balance figures come from the extracted netlist at tt and ss only. The size search and its delay limit ran at tt only. The energy figures at tt and ss are in doc/energy.md. Its Liberty view at tt and ss is written by `make lib` (see Liberty in the README of the repository).
