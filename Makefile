@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 # Cells of the library; a schematic joins the list once its layout is drawn clean
 CELLS := dnor_x1 nsddl_ph owddl_and2 wddl_or2
 # PDK cells that the energy bench simulates beside them
-KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1
+KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_or2_1 sg13g2_nor2_1 sg13g2_dfrbpq_1
 # Every schematic is netlisted, drawn or not, for the benches and tests that simulate it
 SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
@@ -112,10 +112,10 @@ block: build/block/andor4.gds
 pairs: block extract
 	$(PYTHON) block/andor4/pairs.py
 
-test: cells extract block
+test: cells netlist extract block
 	$(PYTHON) -m pytest -v
 
-signoff: cells block lib verilog
+signoff: cells netlist block lib verilog
 	signoff run signoff/icduo.toml
 
 check: test signoff
@@ -131,15 +131,17 @@ $(VENV)/chart-stamp: $(VENV)/stamp
 	touch $@
 
 # signoff sim exits with 1 while any energy row is missed or not measured, such as the
-# stretch rows and the nsddl_and2 rows, so the charts are drawn whenever both corners wrote their report.
-energy: cells $(VENV)/chart-stamp
-	signoff sim signoff/icduo.toml energy || echo "energy: signoff sim exited with $$?, see the rows above"
+# stretch rows, the nsddl_and2 rows and nsddl_dff_ratio, which a schematic run of nsddl_dff never
+# prints, so the charts are drawn whenever both corners wrote their report.
+# ICDUO_ENERGY_CASES=all adds the u05 and u15 cases of nsddl_dff and runs it on its schematic until it is drawn.
+energy: cells netlist $(VENV)/chart-stamp
+	ICDUO_ENERGY_CASES=all signoff sim signoff/icduo.toml energy || echo "energy: signoff sim exited with $$?, see the rows above"
 	$(PYTHON) -m icduo.measure.energy_chart --out build/energy $(ENERGY_RUNS)/tt/energy.json $(ENERGY_RUNS)/ss/energy.json
 	cat $(ENERGY_RUNS)/tt/energy.md $(ENERGY_RUNS)/ss/energy.md > build/energy/energy.md
 	@echo "energy: tables in build/energy/energy.md, charts in build/energy/tt and build/energy/ss"
 
 # Size search of owddl_and2 on drawn and extracted candidates, written to doc/owddl_sizing.md, never run by CI
-owddl-search: extract
+owddl-search: extract netlist
 	$(PYTHON) -m icduo.measure.owddl_search
 
 # nsddl_ph netlist of the three targets below, such as build/extracted/nsddl_ph.spice
@@ -166,6 +168,14 @@ kit-comparison: lib
 .PHONY: precharge-timing
 precharge-timing: extract
 	$(PYTHON) -m icduo.measure.precharge_timing
+
+# Setup, hold and DIS-to-PRE gap of nsddl_dff with its function walk on nsddl_ph, written to
+# doc/nsddl_dff_timing.md and never run by CI. DFF_NETLIST takes another netlist of the cell.
+DFF_NETLIST ?=
+DFF_JOBS ?= 2
+.PHONY: dff-timing
+dff-timing: venv build/netlist/nsddl_dff.spice build/netlist/dnor_x1.spice build/netlist/nsddl_ph.spice
+	$(PYTHON) -m icduo.measure.dff_timing --jobs $(DFF_JOBS) $(if $(DFF_NETLIST),--netlist $(DFF_NETLIST))
 
 clean:
 	rm -rf build

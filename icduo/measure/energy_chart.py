@@ -18,10 +18,12 @@ def read_report(path):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ChartError(f"{path} cannot be read as an energy report: {error!r}") from None
     for run in runs:
-        for key in ("supply_fj", "inputs_fj"):
-            if len(run.get(key, ())) != len(transitions):
+        names = run.get("transitions", transitions)
+        keys = ("supply_fj",) if run.get("inputs_fj", ()) is None else ("supply_fj", "inputs_fj")
+        for key in keys:
+            if len(run.get(key, ())) != len(names):
                 raise ChartError(f"{path}: {run.get('design')} {run.get('load')} has "
-                                 f"{len(run.get(key, ()))} values of {key}, not {len(transitions)}")
+                                 f"{len(run.get(key, ()))} values of {key}, not {len(names)}")
     return corner, transitions, runs
 
 
@@ -36,18 +38,22 @@ def draw(report_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for run in runs:
-        positions = range(len(transitions))
+        names = run.get("transitions", transitions)
+        positions = range(len(names))
         own = run["supply_fj"]
-        total = [supply + drawn for supply, drawn in zip(own, run["inputs_fj"])]
 
-        # Draw the own supply in front of the total with the inputs
+        # Draw the own supply in front of the total with the inputs, which the flip-flops lack
         figure, axes = pyplot.subplots(figsize=(8, 3.5))
-        axes.bar(positions, total, width=0.8, color="none", edgecolor="grey", label="E_k + Ein_k")
+        if run.get("inputs_fj") is not None:
+            total = [supply + drawn for supply, drawn in zip(own, run["inputs_fj"])]
+            axes.bar(positions, total, width=0.8, color="none", edgecolor="grey", label="E_k + Ein_k")
         axes.bar(positions, own, width=0.5, color="tab:blue", label="E_k")
-        axes.set_xticks(list(positions), transitions, rotation=60, fontsize=8)
-        axes.set_xlabel("transition (A B before - after)")
+        axes.set_xticks(list(positions), names, rotation=60, fontsize=8)
+        axes.set_xlabel("transition (bit before - after)" if run.get("inputs_fj") is None
+                        else "transition (A B before - after)")
         axes.set_ylabel("energy (fJ)")
-        axes.set_title(f"{run['design']}, {run['load']} load, {corner}")
+        netlist = ", schematic netlist" if run.get("schematic") else ""
+        axes.set_title(f"{run['design']}, {run['load']} load, {corner}{netlist}")
         axes.legend(fontsize=8)
         figure.tight_layout()
 

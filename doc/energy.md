@@ -1,10 +1,10 @@
 # Energy per transition
 
-This report repeats the energy study of Tables 2.5.1 and 2.5.2 of the report "Research of signal emanation from contemporary electronic circuits" (task 2.5, section on the NSDDL method) on the extracted cells of icduo and on extracted PDK cells. It shows how much of the data reaches the supply current of each design.
+This report repeats the energy study of Tables 2.5.1 and 2.5.2 of the report "Research of signal emanation from contemporary electronic circuits" (task 2.5, section on the NSDDL method) on the extracted cells of icduo and on extracted PDK cells. It shows how much of the data reaches the supply current of each design. The same bench compares the NSDDL flip-flop nsddl_dff with the kit's sg13g2_dfrbpq_1.
 
 ## Bench
 
-Every design sits on its own supply source and is simulated from the netlists that `signoff extract` writes, the PDK cells (sg13g2_and2_1, sg13g2_nand2_1, sg13g2_or2_1 and sg13g2_nor2_1) included. Each design and load case is a separate ngspice process with one thread. benches/energy.sp holds all six designs, and its case line (`.param design=N imbalance=D`) picks one. signoff runs the deck as written (sr_nand2 at matched load), and `python3 -m icduo.measure.energy` then runs the other 13 cases beside it from the same staged deck.
+Every design sits on its own supply source and is simulated from the netlists that `signoff extract` writes, the PDK cells (sg13g2_and2_1, sg13g2_nand2_1, sg13g2_or2_1, sg13g2_nor2_1 and sg13g2_dfrbpq_1) included. nsddl_dff is the exception while it is not drawn (see Netlist of nsddl_dff below). Each design and load case is a separate ngspice process with one thread. benches/energy.sp holds all eight designs, and its case line (`.param design=N imbalance=D`) picks one. signoff runs the deck as written (sr_nand2 at matched load), and `python3 -m icduo.measure.energy` then runs the other cases beside it from the same staged deck.
 
 | Design | Cells | Output load |
 |---|---|---|
@@ -14,6 +14,8 @@ Every design sits on its own supply source and is simulated from the netlists th
 | owddl_and2 | owddl_and2 | Ct, Cf |
 | wddl_or2 | wddl_or2 | Ct, Cf |
 | nsddl | sg13g2_nand2_1 (AT, BT) and sg13g2_nor2_1 (AF, BF), each into a dnor_x1, PRE and DIS from an nsddl_ph on a supply of its own | Ct, Cf |
+| nsddl_dff | nsddl_dff, DT and DF from two dnor_x1 on a supply of their own (VDRV), PRE and DIS from the nsddl_ph | Ct on QT, Cf on QF |
+| sr_dff | sg13g2_dfrbpq_1 with RESET_B high | C0 on Q |
 
 C0 is 10 fF. The load cases are matched (Ct = Cf = C0), u05 and u15, with Ct = C0 and Cf = (1 - d) C0 for d = 0.05 and 0.15. The bench clock has a 20 ns period, so a data cycle of 40 ns holds 20 ns of precharge, 10 ns of evaluation and 10 ns of discharge. RESET_B of the nsddl_ph is released at the falling clock edge at 10 ns. Cycle c runs from 40c ns. The inputs are ideal sources with 1 ns edges that start 1 ns after the clock edge of their phase:
 
@@ -25,22 +27,52 @@ C0 is 10 fF. The load cases are matched (Ct = Cf = C0), u05 and u15, with Ct = C
 
 The walk of (A, B) is fixed, because a floating stack node carries its charge from one cycle into the next. After a warm-up cycle of 11 the cycles take 00, 00, 01, 01, 00, 10, 01, 10, 10, 00, 11, 01, 11, 10, 11, 11, 00, a de Bruijn sequence. Cycles 2 to 17 are measured, and each holds one of the 16 ordered transitions once. The transient runs with a maximum step of 10 ps.
 
+The flip-flops take a walk of bits instead. After a warm-up cycle of 1 the cycles take 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0. Cycles 2 to 13 are measured, and each of the four ordered pairs of bits (00, 01, 10 and 11) appears three times, which is the shortest walk that allows it. Every three-bit history appears at least once as well. The flip-flop runs stop after cycle 13 (560 ns), and the gate runs after cycle 17 (720 ns).
+
+The sources of the two driver dnor_x1 of nsddl_dff (NT for DT and NF for DF) behave as the NAND2 and NOR2 outputs of the NSDDL AND do. Both are low from 40c + 1 ns. The one whose output is to carry 0 rises at 40c + 21 ns, and the other at 40c + 31 ns. DT and DF are therefore (1, 1) in precharge, (b, !b) in evaluation and (0, 0) in discharge, and QT and QF carry the bit of cycle c - 1 in the evaluation of cycle c. sr_dff gets D at 40c + 1 ns and its own CLK, which rises once a cycle at 40c + 11 ns and stays high for 20 ns, so its D moves a quarter cycle before the clock edge.
+
+Every output of every design is sampled 100 ps before the end of each phase of cycles 1 to the last and compared with the design's function. A sample more than 10% of VDD from the rail it should be on fails the post-processing, and no figure of that run is printed. The check matters most for the dual-rail designs, because a broken flip-flop whose outputs stay high draws less data-dependent energy than a working one.
+
+| Design | Precharge | Evaluation | Discharge |
+|---|---|---|---|
+| sr_and2, sr_nand2 | function of the cycle's vector | same | same |
+| WDDL designs | (0, 0) | (f, !f) | (f, !f) |
+| nsddl | (1, 1) | (f, !f) | (0, 0) |
+| nsddl_dff | (1, 1) | bit of cycle c - 1 on QT, its inverse on QF | (0, 0) |
+| sr_dff | bit of cycle c on Q | same | same |
+
 | Figure | Definition |
 |---|---|
 | E_k | VDD times the charge that the design's own supply delivers in the cycle of transition k |
 | Ein_k | VDD times the charge that the input sources deliver while each input is pulled up, from the start of its rise to the start of its fall, which a CMOS driver on the same supply would draw |
-| Eav | mean of the 16 values |
+| Eav | mean of the 16 values, or of the 12 values of a flip-flop |
 | maxdev | largest \|E_k - Eav\| / Eav |
-| sigma | population standard deviation (divided by 16) |
+| sigma | population standard deviation (divided by 16, or by 12) |
 | NSD | sigma / Eav |
 | nsddl_ratio_LOAD | lower NSD of sr_and2 and sr_nand2 over the NSD of nsddl at that load, from E_k + Ein_k |
 | owddl_gain_matched | NSD of scwddl_and2 over NSD of owddl_and2, from E_k |
+| nsddl_dff_ratio | NSD of sr_dff over NSD of nsddl_dff at matched load, from E_k over the 12 measured cycles of the flip-flop walk |
+
+The flip-flops are judged on E_k alone, as their row asks, so the bench measures no Ein_k for them. The data of nsddl_dff comes from real dnor_x1 drivers on their own supply (VDRV) in any case.
 
 Note that Ein_k counts charge that flows back into a held-high input as negative, because a CMOS driver with its pull-up on returns it to the supply.
 
 ## Running it
 
-`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before. A fourth run of `make energy` on 2026-12-21, on 2 cores in 16 minutes, replaced the columns of nsddl, its transitions and its ratios again, after nsddl_ph was redrawn with pin escapes beside its Metal1 pin pads and extracted again with `make extract`. At tt it lowered Eav of nsddl by 0.02 to 0.03 fJ for E_k and by 0.05 to 0.06 fJ for E_k + Ein_k, at ss it changed Eav by at most 0.01 fJ, and its NSD moved by at most 0.001 points at either corner. The other designs gave the same figures as in the third run.
+`make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before. A fourth run of `make energy` on 2026-12-21, on 2 cores in 16 minutes, replaced the columns of nsddl, its transitions and its ratios again, after nsddl_ph was redrawn with pin escapes beside its Metal1 pin pads and extracted again with `make extract`. At tt it lowered Eav of nsddl by 0.02 to 0.03 fJ for E_k and by 0.05 to 0.06 fJ for E_k + Ein_k, at ss it changed Eav by at most 0.01 fJ, and its NSD moved by at most 0.001 points at either corner. The other designs gave the same figures as in the third run. A fifth run on 2026-12-21 added the flip-flops (see Flip-flops below) and gave the same figures as the fourth for every gate design.
+
+The sign-off in CI runs nsddl_dff at matched load only, the load of its row, and sr_dff has only that load. `make energy` sets ICDUO_ENERGY_CASES=all, which adds the u05 and u15 cases of nsddl_dff (`--every-load` does the same for a post-processing run by hand).
+
+### Netlist of nsddl_dff
+
+signoff gives a bench the extracted netlists of the cells in its library, and a cell enters the library only when its layout is drawn, because every drawn check runs on every library cell. nsddl_dff is not drawn yet, so benches/energy.sp includes its schematic netlist (build/netlist/nsddl_dff.spice, written by `make netlist`) itself. Until the cell is drawn, the post-processing behaves as follows:
+
+| Run | nsddl_dff | Ratio printed |
+|---|---|---|
+| `make check` (CI) | left out, with a line in the log that says so | none, so the row nsddl_dff_ratio stays not measured and its line in signoff/pending stands |
+| `make energy` | run on the schematic netlist at all three loads | nsddl_dff_ratio_schematic, which no row reads |
+
+A ratio from a schematic is printed under its own name, so that it can never meet the locked row and retire the pending line while the cell has no layout. Once nsddl_dff is in signoff's library, signoff drops the deck's copy of the schematic and puts the extracted netlist in the cells of the bench. The post-processing sees the cell there, runs it in CI as well, and prints nsddl_dff_ratio. Every table of a run states which netlist nsddl_dff came from.
 
 ## Results at tt (1.2 V, 27 C)
 
@@ -164,8 +196,56 @@ E_k + Ein_k, u15 load, ss
 | nsddl_nsd_matched_pct | 1.698 | 1.541 | at most 0.91 (stretch) |
 | owddl_and2_nsd_matched_pct | 1.811 | 1.945 | at most 1.14 (stretch) |
 | owddl_gain_matched | 0.832 | 0.854 | at least 3 (stretch) |
+| nsddl_dff_ratio | not measured | not measured | at least 10 |
 
-The three binding ratio rows are met at both corners. The three stretch rows, which compare with the report's figures and use E_k alone, are missed. The rows of nsddl_and2 stay open until that cell is drawn.
+The three binding ratio rows are met at both corners. The three stretch rows, which compare with the report's figures and use E_k alone, are missed. The rows of nsddl_and2 stay open until that cell is drawn, and so does nsddl_dff_ratio. On the schematic of nsddl_dff the same ratio reads 69.5 at tt and 67.1 at ss (see Flip-flops).
+
+## Flip-flops
+
+These figures come from the fifth run, made corner by corner through `signoff sim` with ICDUO_ENERGY_CASES=all on 3 cores. nsddl_dff ran on its schematic netlist, as netlisted from cells/nsddl_dff/nsddl_dff.sch (80 devices), and its two driver dnor_x1, the nsddl_ph and sg13g2_dfrbpq_1 ran on their extracted netlists. Every output sample of both flip-flops was on its rail.
+
+E_k at tt
+
+| Figure | nsddl_dff matched | nsddl_dff u05 | nsddl_dff u15 | sr_dff |
+|---|---|---|---|---|
+| Eav (fJ) | 102.41 | 101.68 | 100.23 | 39.44 |
+| maxdev (%) | 0.78 | 0.79 | 0.82 | 64.08 |
+| sigma (fJ) | 0.697 | 0.697 | 0.698 | 18.680 |
+| NSD (%) | 0.681 | 0.686 | 0.696 | 47.359 |
+
+E_k at ss
+
+| Figure | nsddl_dff matched | nsddl_dff u05 | nsddl_dff u15 | sr_dff |
+|---|---|---|---|---|
+| Eav (fJ) | 82.15 | 81.56 | 80.38 | 32.00 |
+| maxdev (%) | 0.80 | 0.81 | 0.83 | 63.66 |
+| sigma (fJ) | 0.574 | 0.574 | 0.574 | 15.003 |
+| NSD (%) | 0.698 | 0.703 | 0.714 | 46.882 |
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| nsddl_dff_ratio_schematic | 69.54 | 67.14 | none (nsddl_dff_ratio: at least 10, on the extracted cell) |
+
+E_k of every transition at matched load, in fJ, with its deviation from Eav in %:
+
+| Cycle | Transition | nsddl_dff tt | nsddl_dff ss | sr_dff tt | sr_dff ss |
+|---|---|---|---|---|---|
+| 2 | 0-0 | 101.77 (-0.6) | 81.62 (-0.6) | 21.47 (-45.6) | 17.59 (-45.0) |
+| 3 | 0-0 | 101.61 (-0.8) | 81.49 (-0.8) | 21.45 (-45.6) | 17.57 (-45.1) |
+| 4 | 0-1 | 103.05 (+0.6) | 82.68 (+0.6) | 64.72 (+64.1) | 52.37 (+63.7) |
+| 5 | 1-0 | 103.21 (+0.8) | 82.80 (+0.8) | 50.11 (+27.0) | 40.47 (+26.5) |
+| 6 | 0-1 | 103.21 (+0.8) | 82.80 (+0.8) | 64.70 (+64.0) | 52.35 (+63.6) |
+| 7 | 1-1 | 101.77 (-0.6) | 81.62 (-0.6) | 21.53 (-45.4) | 17.63 (-44.9) |
+| 8 | 1-1 | 101.61 (-0.8) | 81.49 (-0.8) | 21.51 (-45.5) | 17.61 (-45.0) |
+| 9 | 1-0 | 103.05 (+0.6) | 82.68 (+0.6) | 50.05 (+26.9) | 40.41 (+26.3) |
+| 10 | 0-0 | 101.77 (-0.6) | 81.62 (-0.6) | 21.47 (-45.6) | 17.59 (-45.0) |
+| 11 | 0-1 | 103.05 (+0.6) | 82.68 (+0.6) | 64.71 (+64.1) | 52.36 (+63.6) |
+| 12 | 1-1 | 101.77 (-0.6) | 81.62 (-0.6) | 21.53 (-45.4) | 17.63 (-44.9) |
+| 13 | 1-0 | 103.05 (+0.6) | 82.68 (+0.6) | 50.07 (+26.9) | 40.43 (+26.3) |
+
+In sr_dff E_k follows Q. At tt a repeated bit costs about 21.5 fJ, which is the clock's share, and Q rising costs 64.7 fJ and Q falling 50.1 fJ, so its NSD is 47%. In nsddl_dff one rail of each stage is set and cleared and both outputs fall and are precharged in every cycle, whatever the bit, and a change of the bit costs 1.44 fJ more than a repeat at tt (1.19 fJ at ss). Each transition also costs 0.16 fJ more at tt (0.12 fJ at ss) when the cycle before held a change, so E_k depends on the last two bits before the new one, which is why the walk holds every three-bit history. As in the NSDDL AND, sigma is the same at all three loads and only Eav falls with Cf.
+
+At tt each nsddl_dff run took 175 to 204 s of ngspice analysis on one core and sr_dff 38 to 48 s. At ss they took 189 to 203 s and 40 s. The whole bench through `signoff sim` took 401 s on 3 cores (1139 CPU s) at tt and 449 s (1262 CPU s) at ss with every case, and 221 s (603 CPU s) at tt with the CI cases, in which nsddl_dff is left out.
 
 ## NSDDL AND at matched load
 
