@@ -220,13 +220,13 @@ The flip-flop designs of the energy bench cover part of findings 24 and 25. The 
      - nsddl_ph lowers DIS 0.19 ns before PRE at the return to precharge (0.18 ns at tt on the cell as redrawn for finding 28). In the balanced flip-flop of the schematic trial, that gap lets stage B reset before stage C has copied it, so both outputs stay high in the next evaluation. The broken cell reads a lower NSD than a working one, so the ratio row would pass on it.
      - high
      - nsddl_dff must hold its bit for DIS-to-PRE gaps up to twice the extracted nsddl_ph's at tt and ss. The energy bench drives it from nsddl_ph and fails a run whose outputs are off their rails, and the logic vectors lower DIS one vector before PRE.
-     - The energy bench drives nsddl_dff from two dnor_x1 and the extracted nsddl_ph, samples QT and QF 100 ps before the end of every phase and fails the post-processing when a sample is more than 10% of VDD from the rail of the cell's function (icduo/measure/energy.py). tests/test_energy.py plants a log with both outputs high in every evaluation, the failure of this finding, and single samples 10.1% and 50% of VDD off their rail, and each fails. On the schematic netlist of nsddl_dff, every sample was on its rail at tt and ss in the runs of doc/energy.md (2026-12-21), with an NSD of E_k of 0.68% at tt and 0.70% at ss. The timing bench of the DIS-to-PRE gap and the cell's logic vectors are not built yet and come with the nsddl_dff cell of issue 22, and the ratio row is judged only once the cell is drawn (brief:cell:nsddl_dff and spec:nsddl_dff_ratio in signoff/pending).
-     - covered for the energy bench, open for the timing bench and logic vectors
+     - The energy bench drives nsddl_dff from two dnor_x1 and the extracted nsddl_ph, samples QT and QF 100 ps before the end of every phase and fails the post-processing when a sample is more than 10% of VDD from the rail of the cell's function (icduo/measure/energy.py). tests/test_energy.py plants a log with both outputs high in every evaluation, the failure of this finding, and single samples 10.1% and 50% of VDD off their rail, and each fails. On the schematic netlist of nsddl_dff, every sample was on its rail at tt and ss in the runs of doc/energy.md (2026-12-21), with an NSD of E_k of 0.68% at tt and 0.70% at ss. nsddl_dff clears stage B from a discharge latch that holds through the gap, so its bit no longer depends on the gap. The timing bench (icduo/measure/dff_timing.py, ``make dff-timing``, doc/nsddl_dff_timing.md) finds the longest DIS-to-PRE gap that the schematic survives, 1800 ps at tt and 1720 ps at ss against nsddl_ph's 184 ps and 304 ps, checked with one run on each side, and tests/test_dff_timing.py requires a copy with the trial's clear of B (a deliberate test bug) to lose the bit in a 400 ps gap that the cell survives. The function walk with PRE and DIS from the extracted nsddl_ph passes at tt and ss. The cell's logic vectors come when it is drawn, and the ratio row is judged only then (brief:cell:nsddl_dff and spec:nsddl_dff_ratio in signoff/pending).
+     - covered on the schematic, open for the logic vectors of the drawn cell
    * - 25
      - The flip-flop's energy runs take 3 to 4 minutes each, about 10 minutes on 2 cores at two corners and three loads, and a bisection of setup and hold in ``make lib`` about 18 minutes more.
      - medium
      - CI runs the flip-flop designs at matched load only, on a walk that holds each ordered pair of bits three times. Constraints are one value each, computed in ``make lib`` on the extracted netlist.
-     - The flip-flops run a walk of 13 bits that holds each ordered pair of bits three times (tests/test_energy.py, test_bit_walk_pairs), and CI runs nsddl_dff at matched load only, while ``make energy`` adds u05 and u15 (test_planned_cases). On the schematic each nsddl_dff run took 175 to 204 s of one core and sr_dff 38 to 48 s at tt, and through ``signoff sim`` the CI cases of the bench took 603 CPU s at tt on 3 cores with nsddl_dff left out until it is drawn (doc/energy.md). Setup and hold of nsddl_dff in ``make lib`` are not built yet and come with the cell's Liberty entry once it is drawn (brief:cell:nsddl_dff).
+     - The flip-flops run a walk of 13 bits that holds each ordered pair of bits three times (tests/test_energy.py, test_bit_walk_pairs), and once nsddl_dff is drawn CI runs it at matched load only, while ``make energy`` adds u05 and u15 (test_planned_cases). Until then CI runs sr_dff alone and ``make energy`` runs nsddl_dff on its schematic netlist. On the schematic each nsddl_dff run took 175 to 204 s of one core and sr_dff 38 to 48 s at tt, and through ``signoff sim`` the CI cases of the bench took 603 CPU s at tt on 3 cores with nsddl_dff left out until it is drawn (doc/energy.md). Setup and hold of nsddl_dff in ``make lib`` are not built yet and come with the cell's Liberty entry once it is drawn (brief:cell:nsddl_dff).
      - covered for the energy bench, open for the constraints
    * - 26
      - The domino AND rail discharges through three devices in series, and against a minimum keeper the falling dynamic node was 93% slower with 0.42 um stack devices (tt, 10 fF).
@@ -238,7 +238,7 @@ The flip-flop designs of the energy bench cover part of findings 24 and 25. The 
      - The energy bench held domino inputs through discharge into the next cycle, so the next CLK rise would evaluate the old vector again and lower the reference's NSD.
      - medium
      - The domino designs get their own CLK, with data from 1 ns after CLK rises and (0, 0) from the CLK fall. A test checks that each domino output rises once per cycle.
-     - not built yet: the domino designs, their CLK schedule and the test that each domino output rises once per cycle join the energy bench with domino_and2 in release 2 (brief:cell:domino_and2). The flip-flops added to the bench in issue 22 have their own schedules and no domino case.
+     - not built yet: the domino designs, their CLK schedule and the test that each domino output rises once per cycle join the energy bench with domino_and2 in release 2 (brief:cell:domino_and2). The flip-flops of the bench have their own schedules and no domino case.
      - open
 
 Block trial of the andor4 netlist
