@@ -61,7 +61,7 @@ Note that Ein_k counts charge that flows back into a held-high input as negative
 
 `make energy` runs the bench at tt and ss through `signoff sim signoff/icduo.toml energy`, writes the tables below to build/energy/energy.md and draws E_k and E_k + Ein_k of every transition as bar charts under build/energy/tt and build/energy/ss. The sign-off (`make check`) runs the same bench as `energy`. The tables below were copied from build/energy/energy.md, which `make energy` wrote on 2026-12-20 from the bench and post-processing of commit 3746bc5, on 8 cores. The columns of owddl_and2 were replaced on 2026-12-21 by a second run of `make energy` with the widths of the oWDDL size search (doc/owddl_sizing.md). That run gave the same figures as the first for every other design. The columns of nsddl and its figures of the specification were replaced on 2026-12-21 by a third run of `make energy`, after nsddl_ph was redrawn with its Metal2 clear of the rails. The earlier PRE and DIS edges moved Eav of nsddl by up to 0.04 fJ and its NSD by at most 0.001 points, and the other designs gave the same figures as before. A fourth run of `make energy` on 2026-12-21, on 2 cores in 16 minutes, replaced the columns of nsddl, its transitions and its ratios again, after nsddl_ph was redrawn with pin escapes beside its Metal1 pin pads and extracted again with `make extract`. At tt it lowered Eav of nsddl by 0.02 to 0.03 fJ for E_k and by 0.05 to 0.06 fJ for E_k + Ein_k, at ss it changed Eav by at most 0.01 fJ, and its NSD moved by at most 0.001 points at either corner. The other designs gave the same figures as in the third run. A fifth run on 2026-12-21 added the flip-flops (see Flip-flops below) and gave the same figures as the fourth for every gate design.
 
-The sign-off in CI runs nsddl_dff at matched load only, the load of its row, and sr_dff has only that load. `make energy` sets ICDUO_ENERGY_CASES=all, which adds the u05 and u15 cases of nsddl_dff (`--every-load` does the same for a post-processing run by hand).
+The sign-off in CI runs nsddl_dff at matched load only, the load of its row, and sr_dff has only that load. `make energy` sets ICDUO_ENERGY_CASES=all, which adds the u05 and u15 cases of nsddl_dff (`--every-load` does the same for a post-processing run that you start yourself).
 
 ### Netlist of nsddl_dff
 
