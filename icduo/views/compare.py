@@ -119,34 +119,25 @@ def related(group):
     return (group.get("related_pin") or "").strip('"')
 
 
-def delay(library, arc, source):
-    """Slowest delay of an output edge at the common point, over every table that the arc has, in ns"""
+def largest(library, arc, source, group, kind):
+    """Largest value at the common point of every table of one kind that the arc's groups hold"""
     pin = pin_of(cell_of(library, arc.cell, source), arc.output, source)
-    kind = f"cell_{arc.edge}"
-    found = []
-    for timing in pin.children("timing"):
-        if related(timing) != arc.related:
-            continue
-        for table in timing.children(kind):
-            found.append(interpolate(liberty.Table(table, library, source), SLEW_NS, LOAD_PF))
+    found = [interpolate(liberty.Table(table, library, source), SLEW_NS, LOAD_PF)
+             for child in pin.children(group) if related(child) == arc.related
+             for table in child.children(kind)]
     if not found:
         raise CompareError(f"{source}: {arc.cell} has no {kind} from {arc.related} to {arc.output}")
     return max(found)
+
+
+def delay(library, arc, source):
+    """Slowest delay of an output edge at the common point, over every table that the arc has, in ns"""
+    return largest(library, arc, source, "timing", f"cell_{arc.edge}")
 
 
 def energy(library, arc, source):
     """Largest internal energy of an output edge at the common point, in the library's pJ"""
-    pin = pin_of(cell_of(library, arc.cell, source), arc.output, source)
-    kind = f"{arc.edge}_power"
-    found = []
-    for power in pin.children("internal_power"):
-        if related(power) != arc.related:
-            continue
-        for table in power.children(kind):
-            found.append(interpolate(liberty.Table(table, library, source), SLEW_NS, LOAD_PF))
-    if not found:
-        raise CompareError(f"{source}: {arc.cell} has no {kind} from {arc.related} to {arc.output}")
-    return max(found)
+    return largest(library, arc, source, "internal_power", f"{arc.edge}_power")
 
 
 def check_units(library, source):
