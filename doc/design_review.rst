@@ -284,3 +284,9 @@ The first run of the project's own andor4 flow (``make block``) stopped in OpenR
      - The router keeps a pin escape free for every Metal1 pin pad of a cell that uses Metal2: a Via1 pad and a stub of 3.5 M2.a (0.70 um) north or south, 0.29 um wide, whose M2.b spacing no other net's Metal2 may enter. A pad is placed only where an escape is free, the escape is reserved with the pad and ripped up with its net, and a wire inside it counts as a clash in negotiation. nsddl_ph was redrawn at the same width with 7.48 um2 of Metal2 in 8 pieces and 21 Via1.
      - tests/test_metal2.py derives the escape from the rule tables, accepts a neighbour exactly M2.b from it and refuses one 5 nm closer, north and south, and checks the reservation, the clash and the rip-up. tests/test_pin_access.py runs OpenROAD's pin_access on every built cell in R0, MX, MY and R180 and requires an access point on every signal pin, and the nsddl_ph LEF of commit 86fc850 (tests/cases/pin_access/nsddl_ph_boxed.lef) must fail it on RESET_B. signoff's routed check on the andor4 block.
      - covered
+   * - 30
+     - dnor_x1's Verilog model gave 1 in the DIS-to-PRE gap with IN low, where the extracted cell holds 0.
+     - high
+     - The model keeps OUT while PRE is high and IN and DIS are low.
+     - tests/test_verilog.py::test_dnor_model_gap, tt and ss.
+     - covered

@@ -299,3 +299,171 @@ def test_icarus_delays(models, tmp_path):
     assert figures == {"pre_rise_to_out_fall_ps": round(35.6),
                        "pre_fall_to_out_rise_ps": round(41.2),
                        "clk_rise_to_pre_rise_ps": round(93.4)}
+
+
+# The shipped dnor_x1 model against the extracted cell, through the DIS-to-PRE gap
+
+GAP_DECK = CASES / "dnor_gap.sp"
+GAP_MODEL = ROOT / "verilog" / "dnor_x1.v"
+GAP_NETLIST = ROOT / "build" / "extracted" / "dnor_x1.spice"
+GAP_RAMP_PS = 200
+GAP_SAMPLE_PS = 150
+GAP_DATA = (0, 1, 1, 0)
+
+
+def gap_schedule(data=GAP_DATA):
+    """Edges as (ps at 50%, pin, level) and samples as (ps, state) of the gap sequence
+
+    Each cycle is 2 ns of precharge, 2 ns of evaluation in which IN rises 0.5 ns after PRE
+    when its bit is 1, 1 ns of discharge and a 1 ns gap with PRE high, DIS low and IN held.
+    IN falls 0.5 ns after PRE, as the inputs of an NSDDL stage do. A last precharge ends
+    the run. Each state is sampled 150 ps before the next edge starts.
+    """
+    edges, samples = [], []
+    start, last = 0, 0
+    for cycle, bit in enumerate(data):
+        if last:
+            edges.append((start + 500, "IN", 0))
+        samples.append((start + 2000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} precharge"))
+        edges.append((start + 2000, "PRE", 1))
+        if bit:
+            edges.append((start + 2500, "IN", 1))
+        samples.append((start + 4000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} evaluation IN={bit}"))
+        edges.append((start + 4000, "DIS", 1))
+        samples.append((start + 5000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} discharge"))
+        edges.append((start + 5000, "DIS", 0))
+        samples.append((start + 6000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} gap IN={bit}"))
+        edges.append((start + 6000, "PRE", 0))
+        start, last = start + 6000, bit
+    if last:
+        edges.append((start + 500, "IN", 0))
+    samples.append((start + 2000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{len(data)} precharge"))
+    return edges, samples
+
+
+def gap_sources(edges):
+    """SPICE PWL sources of the schedule, each edge a straight ramp centred on its time"""
+    lines = []
+    for pin in ("PRE", "DIS", "IN"):
+        points, level = [(0, 0)], 0
+        for when, name, value in edges:
+            if name == pin:
+                points += [(when - GAP_RAMP_PS / 2, level), (when + GAP_RAMP_PS / 2, value)]
+                level = value
+        text = " ".join(f"{at:g}p {{vdd*{value}}}" for at, value in points)
+        lines.append(f"V{pin} {pin.lower()} 0 PWL({text})")
+    return "\n".join(lines) + "\n"
+
+
+def gap_testbench(edges, samples):
+    """Icarus bench that drives the model with the same edges and prints OUT at each sample"""
+    events = sorted([(when, f"{name} = 1'b{value};") for when, name, value in edges] +
+                    [(when, f'$display("OUT %b", OUT);') for when, _ in samples])
+    lines, now = [], 0
+    for when, action in events:
+        lines.append(f"        #{(when - now) / 1000:g} {action}")
+        now = when
+    body = "\n".join(lines)
+    return ("`timescale 1ns/1ps\n\n"
+            "module dnor_gap_tb;\n"
+            "    reg IN, PRE, DIS;\n"
+            "    wire OUT;\n\n"
+            "    dnor_x1 dut (.IN(IN), .PRE(PRE), .DIS(DIS), .OUT(OUT));\n\n"
+            "    initial begin\n"
+            "        IN = 1'b0; PRE = 1'b0; DIS = 1'b0;\n"
+            f"{body}\n"
+            "    end\n"
+            "endmodule\n")
+
+
+def gap_model_levels(model, edges, samples, folder):
+    bench = folder / "dnor_gap_tb.v"
+    bench.write_text(gap_testbench(edges, samples), encoding="utf-8")
+    result = run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "gap.vvp"),
+                  str(bench), str(model)], folder)
+    assert result.returncode == 0, result.stderr
+    result = run(["vvp", "-n", str(folder / "gap.vvp")], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    levels = re.findall(r"^OUT ([01xz])$", result.stdout, re.MULTILINE)
+    assert len(levels) == len(samples), result.stdout
+    return levels
+
+
+def gap_cell_levels(corner, edges, samples, folder):
+    """OUT of the extracted cell at each sample as 1, 0 or '-' between the 10% and 90% levels"""
+    from icduo.measure import dff_timing, ngspice
+
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = folder / "corner.spice"
+    settings.write_text(ngspice.header(corner), encoding="utf-8")
+    sources = folder / "stimulus.spice"
+    sources.write_text(gap_sources(edges), encoding="utf-8")
+    deck = ngspice.stage_deck(GAP_DECK, folder, [settings, sources, GAP_NETLIST], name="run.sp")
+    ngspice.run(deck, folder)
+    waves = dff_timing.read_waves(folder / "waves.txt", ["v(vdd)", "v(out)"])
+    vdd = waves.supply()
+    values = [waves.at("v(out)", when) for when, _ in samples]
+    levels = [dff_timing.level(value, vdd) for value in values]
+    return ["-" if level is None else str(level) for level in levels], [value / vdd for value in values]
+
+
+def test_gap_schedule():
+    """The schedule holds every state of each cycle and keeps IN up to the PRE fall"""
+    edges, samples = gap_schedule((0, 1))
+    print("  " + "\n  ".join(f"{when} ps {state}" for when, state in samples))
+    assert [state for _, state in samples] == [
+        "0 precharge", "0 evaluation IN=0", "0 discharge", "0 gap IN=0",
+        "1 precharge", "1 evaluation IN=1", "1 discharge", "1 gap IN=1", "2 precharge"]
+    assert (11750, "1 gap IN=1") in samples
+    assert (12500, "IN", 0) in edges and (12000, "PRE", 0) in edges
+    sources = gap_sources(edges)
+    assert "VIN in 0 PWL(0p {vdd*0} 8400p {vdd*0} 8600p {vdd*1} 12400p {vdd*1} 12600p {vdd*0})" \
+        in sources
+
+
+@pytest.fixture(scope="module")
+def gap_cell(tmp_path_factory):
+    """OUT of the extracted cell at every sample of the gap schedule, by corner"""
+    from icduo.measure import ngspice
+
+    assert GAP_NETLIST.is_file(), f"{GAP_NETLIST} does not exist, run `make extract`"
+    edges, samples = gap_schedule()
+    folder = tmp_path_factory.mktemp("dnor_gap")
+    return {corner.name: gap_cell_levels(corner, edges, samples, folder / corner.name)
+            for corner in ngspice.corners()}
+
+
+def gap_misses(model, cell, folder):
+    """Samples at which a model's OUT differs from the cell's, as 'corner state' each"""
+    edges, samples = gap_schedule()
+    levels = gap_model_levels(model, edges, samples, folder)
+    misses = []
+    for corner, (found, shares) in cell.items():
+        for (when, state), want, got, share in zip(samples, levels, found, shares):
+            mark = "" if want == got else "  MISMATCH"
+            print(f"  {corner} {when:6d} ps {state:20s} model {want} cell {got} "
+                  f"({share:+.1%} of VDD){mark}")
+            if want != got:
+                misses.append(f"{corner} {state}")
+    print(f"  {len(misses)} mismatches of {len(samples) * len(cell)} samples")
+    return misses
+
+
+def test_dnor_model_gap(gap_cell, tmp_path):
+    """verilog/dnor_x1.v gives OUT as the extracted cell does, the gap included, at tt and ss
+
+    The cell holds its discharged 0 while PRE is high and IN and DIS are low, so a model
+    without state gives 1 where the cell gives 0 in each gap with IN low.
+    """
+    assert set(gap_cell) == {"tt", "ss"}
+    misses = gap_misses(GAP_MODEL, gap_cell, tmp_path)
+    assert not misses, f"the model differs from the extracted cell at {', '.join(misses)}"
+
+
+def test_dnor_model_gap_catches_static_model(gap_cell, tmp_path):
+    """A copy of the model patched back to the static function differs in each gap with IN low"""
+    copy = tmp_path / "dnor_x1.v"
+    shutil.copy(GAP_MODEL, copy)
+    subprocess.run(["patch", "-s", str(copy), str(CASES / "dnor_static_model.patch")], check=True)
+    misses = gap_misses(copy, gap_cell, tmp_path)
+    assert misses == [f"{corner} {cycle} gap IN=0" for corner in gap_cell for cycle in (0, 3)]

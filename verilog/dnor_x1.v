@@ -9,8 +9,18 @@ module dnor_x1 (IN, PRE, DIS, OUT);
     input  DIS;
     output OUT;
 
+    reg out;
+
     // Precharge high while PRE is low, evaluate or discharge while PRE is high
-    assign OUT = ~(PRE & (IN | DIS));
+    // While PRE is high and IN and DIS are low, OUT keeps its value by charge, as the cell does:
+    // the precharged 1 in evaluation and the discharged 0 in the gap between DIS and PRE falling.
+    always @*
+        if (!PRE)
+            out = 1'b1;
+        else if (IN | DIS)
+            out = 1'b0;
+
+    assign OUT = out;
 
     // Middle entry of each table of icduo_typ_1p20V_27C (tt corner, 1.2 V, 27 C)
     // Delays at input transition 0.12 ns and output load 0.006 pF

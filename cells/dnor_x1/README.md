@@ -1,8 +1,8 @@
 # dnor_x1
 
-dnor_x1 is a precharged NOR gate with a discharge input, for the IHP SG13G2 PDK. While PRE is low, OUT is precharged high. While PRE is high, OUT is pulled low if IN or DIS is high. Otherwise OUT keeps its precharged 1 as charge, because the cell has no keeper.
+dnor_x1 is a precharged NOR gate with a discharge input, for the IHP SG13G2 PDK. While PRE is low, OUT is precharged high. While PRE is high, OUT is pulled low if IN or DIS is high. Otherwise OUT keeps its last value as charge, because the cell has no keeper: the precharged 1 in evaluation, and the discharged 0 after DIS falls while PRE is still high.
 
-OUT = !(PRE & (IN | DIS))
+The Liberty function is the static one, OUT = !(PRE & (IN | DIS)), which the cell follows in every phase but the gap after DIS falls. The Verilog model also keeps OUT in the gap (see Phases).
 
 ## Ports
 
@@ -24,6 +24,9 @@ The ports are listed in the order of the subcircuit and of the schematic.
 | Precharge | 0 | 0 | 1 |
 | Evaluation | 1 | 0 | !IN |
 | Discharge | 1 | 1 | 0 |
+| Gap, from the DIS fall to the PRE fall | 1 | 0 after a discharge | 0, held by charge when IN is low |
+
+nsddl_ph lowers DIS one CLK-to-PRE delay before it lowers PRE, so every cycle ends in the gap, and the inputs of an NSDDL stage still hold their data there. With IN low, M1, M3 and M4 are off and OUT keeps the 0 of the discharge; with IN high, M3 and M2 keep it at 0. The Verilog model keeps OUT while PRE is high and IN and DIS are low, so it gives 0 in the gap as the cell does, where the static function gives 1. tests/test_verilog.py::test_dnor_model_gap runs the extracted cell in ngspice at tt and ss and the model in Icarus Verilog through four cycles with IN = 0, 1, 1, 0, each with a 1 ns gap, and requires OUT to agree at the end of every state.
 
 In evaluation with IN low, OUT is a held 1 with nothing driving it. You must not leave the cell in evaluation for longer than the 20 ns used in the sizing run without checking the held level again (see below). PRE low with DIS high is not a phase of the library. The cell and its Verilog model then give OUT = 1.
 
@@ -79,7 +82,7 @@ The setup is negative, so IN may still fall up to 70 ps (tt) or 96 ps (ss) after
 | File | Contents |
 |---|---|
 | `dnor_x1.sch` | xschem schematic |
-| `dnor_x1.v` | Verilog model of the three phases, without delays |
+| `dnor_x1.v` | Verilog model of the three phases and the gap, with OUT kept by a level-sensitive `always` while PRE is high and IN and DIS are low, without delays (`make verilog` adds them in build/verilog/, and `make views` copies that to verilog/) |
 | `build/gds/dnor_x1.gds` | layout drawn by `icduo build dnor_x1` (not committed) |
 | `lef/dnor_x1.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
