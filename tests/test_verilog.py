@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from icduo.measure import dff_timing, ngspice, precharge_timing
 from icduo.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -311,6 +312,9 @@ GAP_SAMPLE_PS = 150
 GAP_DATA = (0, 1, 1, 0)
 
 
+GAP_PINS = ("IN", "PRE", "DIS", "OUT")
+
+
 def gap_schedule(data=GAP_DATA):
     """Edges as (ps at 50%, pin, level) and samples as (ps, state) of the gap sequence
 
@@ -320,45 +324,50 @@ def gap_schedule(data=GAP_DATA):
     the run. Each state is sampled 150 ps before the next edge starts.
     """
     edges, samples = [], []
+
+    def state(end, name):
+        samples.append((end - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, name))
+
     start, last = 0, 0
     for cycle, bit in enumerate(data):
         if last:
             edges.append((start + 500, "IN", 0))
-        samples.append((start + 2000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} precharge"))
+        state(start + 2000, f"{cycle} precharge")
         edges.append((start + 2000, "PRE", 1))
         if bit:
             edges.append((start + 2500, "IN", 1))
-        samples.append((start + 4000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} evaluation IN={bit}"))
+        state(start + 4000, f"{cycle} evaluation IN={bit}")
         edges.append((start + 4000, "DIS", 1))
-        samples.append((start + 5000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} discharge"))
+        state(start + 5000, f"{cycle} discharge")
         edges.append((start + 5000, "DIS", 0))
-        samples.append((start + 6000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{cycle} gap IN={bit}"))
+        state(start + 6000, f"{cycle} gap IN={bit}")
         edges.append((start + 6000, "PRE", 0))
         start, last = start + 6000, bit
     if last:
         edges.append((start + 500, "IN", 0))
-    samples.append((start + 2000 - GAP_SAMPLE_PS - GAP_RAMP_PS // 2, f"{len(data)} precharge"))
+    state(start + 2000, f"{len(data)} precharge")
     return edges, samples
 
 
 def gap_sources(edges):
     """SPICE PWL sources of the schedule, each edge a straight ramp centred on its time"""
     lines = []
-    for pin in ("PRE", "DIS", "IN"):
+    for pin in GAP_PINS[:3]:
         points, level = [(0, 0)], 0
         for when, name, value in edges:
             if name == pin:
-                points += [(when - GAP_RAMP_PS / 2, level), (when + GAP_RAMP_PS / 2, value)]
+                points += precharge_timing.edge(when, level, value, GAP_RAMP_PS)
                 level = value
-        text = " ".join(f"{at:g}p {{vdd*{value}}}" for at, value in points)
-        lines.append(f"V{pin} {pin.lower()} 0 PWL({text})")
+        lines.append(f"V{pin} {pin.lower()} 0 {precharge_timing.pwl(points)}")
     return "\n".join(lines) + "\n"
 
 
 def gap_testbench(edges, samples):
-    """Icarus bench that drives the model with the same edges and prints OUT at each sample"""
+    """Icarus bench that drives the model with the same edges and prints IN, PRE, DIS and OUT
+    at each sample"""
     events = sorted([(when, f"{name} = 1'b{value};") for when, name, value in edges] +
-                    [(when, f'$display("OUT %b", OUT);') for when, _ in samples])
+                    [(when, f'$display("pins %b%b%b%b", {", ".join(GAP_PINS)});')
+                     for when, _ in samples])
     lines, now = [], 0
     for when, action in events:
         lines.append(f"        #{(when - now) / 1000:g} {action}")
@@ -377,6 +386,7 @@ def gap_testbench(edges, samples):
 
 
 def gap_model_levels(model, edges, samples, folder):
+    """IN, PRE, DIS and OUT of the model at each sample, as a string such as '0101'"""
     bench = folder / "dnor_gap_tb.v"
     bench.write_text(gap_testbench(edges, samples), encoding="utf-8")
     result = run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "gap.vvp"),
@@ -384,15 +394,14 @@ def gap_model_levels(model, edges, samples, folder):
     assert result.returncode == 0, result.stderr
     result = run(["vvp", "-n", str(folder / "gap.vvp")], folder)
     assert result.returncode == 0, result.stdout + result.stderr
-    levels = re.findall(r"^OUT ([01xz])$", result.stdout, re.MULTILINE)
+    levels = re.findall(r"^pins ([01xz]{4})$", result.stdout, re.MULTILINE)
     assert len(levels) == len(samples), result.stdout
     return levels
 
 
 def gap_cell_levels(corner, edges, samples, folder):
-    """OUT of the extracted cell at each sample as 1, 0 or '-' between the 10% and 90% levels"""
-    from icduo.measure import dff_timing, ngspice
-
+    """IN, PRE, DIS and OUT of the extracted cell at each sample, as 1, 0 or '-' between
+    the 10% and 90% levels, with OUT as a share of VDD"""
     folder.mkdir(parents=True, exist_ok=True)
     settings = folder / "corner.spice"
     settings.write_text(ngspice.header(corner), encoding="utf-8")
@@ -400,11 +409,16 @@ def gap_cell_levels(corner, edges, samples, folder):
     sources.write_text(gap_sources(edges), encoding="utf-8")
     deck = ngspice.stage_deck(GAP_DECK, folder, [settings, sources, GAP_NETLIST], name="run.sp")
     ngspice.run(deck, folder)
-    waves = dff_timing.read_waves(folder / "waves.txt", ["v(vdd)", "v(out)"])
+    columns = [f"v({pin.lower()})" for pin in GAP_PINS]
+    waves = dff_timing.read_waves(folder / "waves.txt", ["v(vdd)"] + columns)
     vdd = waves.supply()
-    values = [waves.at("v(out)", when) for when, _ in samples]
-    levels = [dff_timing.level(value, vdd) for value in values]
-    return ["-" if level is None else str(level) for level in levels], [value / vdd for value in values]
+    levels, shares = [], []
+    for when, _ in samples:
+        values = [waves.at(column, when) for column in columns]
+        levels.append("".join("-" if level is None else str(level)
+                              for level in (dff_timing.level(value, vdd) for value in values)))
+        shares.append(values[-1] / vdd)
+    return levels, shares
 
 
 def test_gap_schedule():
@@ -417,15 +431,13 @@ def test_gap_schedule():
     assert (11750, "1 gap IN=1") in samples
     assert (12500, "IN", 0) in edges and (12000, "PRE", 0) in edges
     sources = gap_sources(edges)
-    assert "VIN in 0 PWL(0p {vdd*0} 8400p {vdd*0} 8600p {vdd*1} 12400p {vdd*1} 12600p {vdd*0})" \
-        in sources
+    assert ("VIN in 0 PWL(0.000p {vdd*0.000000} 8400.000p {vdd*0.000000} 8600.000p {vdd*1.000000} "
+            "12400.000p {vdd*1.000000} 12600.000p {vdd*0.000000})") in sources
 
 
 @pytest.fixture(scope="module")
 def gap_cell(tmp_path_factory):
-    """OUT of the extracted cell at every sample of the gap schedule, by corner"""
-    from icduo.measure import ngspice
-
+    """Levels of the extracted cell at every sample of the gap schedule, by corner"""
     assert GAP_NETLIST.is_file(), f"{GAP_NETLIST} does not exist, run `make extract`"
     edges, samples = gap_schedule()
     folder = tmp_path_factory.mktemp("dnor_gap")
@@ -434,16 +446,21 @@ def gap_cell(tmp_path_factory):
 
 
 def gap_misses(model, cell, folder):
-    """Samples at which a model's OUT differs from the cell's, as 'corner state' each"""
+    """Samples at which a model's OUT differs from the cell's, as 'corner state' each
+
+    The inputs of both benches must be at the same levels at every sample.
+    """
     edges, samples = gap_schedule()
     levels = gap_model_levels(model, edges, samples, folder)
     misses = []
     for corner, (found, shares) in cell.items():
         for (when, state), want, got, share in zip(samples, levels, found, shares):
-            mark = "" if want == got else "  MISMATCH"
-            print(f"  {corner} {when:6d} ps {state:20s} model {want} cell {got} "
-                  f"({share:+.1%} of VDD){mark}")
-            if want != got:
+            mark = "" if want[-1] == got[-1] else "  MISMATCH"
+            print(f"  {corner} {when:6d} ps {state:20s} IN PRE DIS {got[:3]} "
+                  f"model {want[-1]} cell {got[-1]} ({share:+.1%} of VDD){mark}")
+            assert want[:3] == got[:3], f"{corner} {state}: the model's inputs are {want[:3]}, " \
+                                        f"the cell's {got[:3]}"
+            if mark:
                 misses.append(f"{corner} {state}")
     print(f"  {len(misses)} mismatches of {len(samples) * len(cell)} samples")
     return misses

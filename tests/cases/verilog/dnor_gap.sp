@@ -20,7 +20,7 @@ tran 2p 26n 0 10p
 * Write the waveforms for the test
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(pre) v(dis) v(in) v(out)
+wrdata waves.txt v(vdd) v(in) v(pre) v(dis) v(out)
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 dnor_x1 is a precharged NOR gate with a discharge input, for the IHP SG13G2 PDK. While PRE is low, OUT is precharged high. While PRE is high, OUT is pulled low if IN or DIS is high. Otherwise OUT keeps its last value as charge, because the cell has no keeper: the precharged 1 in evaluation, and the discharged 0 after DIS falls while PRE is still high.
 
-The Liberty function is the static one, OUT = !(PRE & (IN | DIS)), which the cell follows in every phase but the gap after DIS falls. The Verilog model also keeps OUT in the gap (see Phases).
+The Liberty function is the static one, OUT = !(PRE & (IN | DIS)), which the cell follows in every phase but the gap after DIS falls (see Phases).
 
 ## Ports
 
@@ -82,7 +82,7 @@ The setup is negative, so IN may still fall up to 70 ps (tt) or 96 ps (ss) after
 | File | Contents |
 |---|---|
 | `dnor_x1.sch` | xschem schematic |
-| `dnor_x1.v` | Verilog model of the three phases and the gap, with OUT kept by a level-sensitive `always` while PRE is high and IN and DIS are low, without delays (`make verilog` adds them in build/verilog/, and `make views` copies that to verilog/) |
+| `dnor_x1.v` | Verilog model of the three phases and the gap, without delays |
 | `build/gds/dnor_x1.gds` | layout drawn by `icduo build dnor_x1` (not committed) |
 | `lef/dnor_x1.lef` | LEF abstract, copied from `build/lef/` by `make views` |
 
